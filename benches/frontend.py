@@ -1,0 +1,65 @@
+"""Whole-circuit sessions for the command benches: netlist, corner and trim."""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tia.ngspice import Session  # noqa: E402
+from tia.tester import SimulatedTester  # noqa: E402
+from tia.trim import trim  # noqa: E402
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.name = environment("SIGNOFF_CORNER")
+        self.supply = float(environment("SIGNOFF_VDD"))
+        self.temperature = float(environment("SIGNOFF_TEMP"))
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.folder = Path(environment("SIGNOFF_DIR"))
+
+
+def compact_models():
+    """The osdi lines of the run's .spiceinit, as pre_osdi: libngspice does not read that file."""
+    path = Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit"
+    models = [line.split(None, 1)[1] for line in path.read_text().splitlines() if line.startswith("osdi ")]
+    if not models:
+        raise SystemExit(f"{path} loads no compact models")
+    return [".control"] + [f"pre_osdi {model}" for model in models] + [".endc"]
+
+
+def netlist_lines(corner, extra=(), cells=None):
+    """The whole circuit on its harness; `cells` replaces the cells file (a scaled copy)."""
+    lines = [f"* postdiode_tia whole circuit at {corner.name}",
+             f".include {corner.header}",
+             f".include {cells or corner.netlist}"]
+    lines.append(f".include {ROOT / 'circuit' / 'postdiode_tia.spice'}")
+    lines += [f".include {ROOT / 'benches' / name}" for name in ("supply.inc", "harness.inc", "photodiode.inc")]
+    lines += list(extra)
+    lines += compact_models()
+    lines.append(".end")
+    return lines
+
+
+def open_trimmed(corner, extra=(), cells=None):
+    """Trim at 27 C and 1.2 V, then hold the codes at the corner's own conditions."""
+    session = Session(netlist_lines(corner, extra, cells), corner.folder)
+    tester = SimulatedTester(session)
+    result = trim(tester)
+    tester.detach()
+    tester.set_conditions(corner.temperature, corner.supply)
+    tester.set_photocurrent(0.0)
+    return session, tester, result
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Input-device size sweep at fixed gm/ID and feedback resistance (Abidi's noise minimum).
+
+The whole signal stage (input device, cascode, load) is scaled by finger count,
+so its current density and gm/ID stay fixed while Cg runs from 0.1 to 1 times
+the 250 fF of photodiode and stray. The gain code stays at 7, untrimmed.
+"""
+import math
+import re
+
+import numpy as np
+
+from frontend import Corner, report
+from frontend import netlist_lines
+from tia import measure
+from tia.ngspice import Session
+
+SOURCE_CAPACITANCE = 250e-15
+CHOSEN_GATE = 50e-15
+SHARES = [round(0.1 * k, 1) for k in range(1, 11)]
+SIGNAL_DEVICES = ("XM1", "XM2", "XM3")
+GAIN_CODE = 7
+
+
+def scaled_cells(text, factor):
+    """The cells file with the signal stage's devices scaled by `factor` in width and fingers."""
+    start = text.index(".subckt tia_stages")
+    end = text.index(".ends", start)
+    body = text[start:end]
+    for device in SIGNAL_DEVICES:
+        pattern = re.compile(rf"^({device} .*?\bw=)([0-9.]+)u( .*?\bng=)(\d+)", re.MULTILINE | re.IGNORECASE)
+        match = pattern.search(body)
+        if match is None:
+            raise SystemExit(f"{device} with w= and ng= not found in tia_stages")
+        fingers = int(match.group(4)) * factor
+        if abs(fingers - round(fingers)) > 1e-9:
+            raise SystemExit(f"{device}: {factor} times {match.group(4)} fingers is not whole")
+        width = float(match.group(2)) * factor
+        body = body[:match.start()] + f"{match.group(1)}{width:.4f}u{match.group(3)}{round(fingers)}" + body[match.end():]
+    return text[:start] + body + text[end:]
+
+
+def point(corner, cells_path):
+    session = Session(netlist_lines(corner, cells=cells_path), corner.folder)
+    try:
+        session.set_temperature(corner.temperature)
+        for bit in range(4):
+            session.alter(f"vgain{bit} dc={corner.supply * (GAIN_CODE >> bit & 1)!r}")
+        plot = session.run("op")
+        power = -plot.scalar("i(vsupply)") * corner.supply
+        plot = session.run("ac dec 40 1e5 2e10")
+        freq = np.real(plot.vector("frequency"))
+        zt = np.abs(plot.vector("out") - plot.vector("outb"))
+        zmid = measure.midband(freq, zt)
+        bandwidth = measure.bandwidth(freq, zt, zmid)
+        plot = session.run("noise v(out,outb) iph dec 40 1e5 2e9")
+        noise = measure.input_noise(np.real(plot.vector("frequency")), np.real(plot.vector("onoise_spectrum")), zmid)
+    finally:
+        session.close()
+    return noise, bandwidth, power
+
+
+def main():
+    corner = Corner()
+    text = open(corner.netlist).read()
+    noises = {}
+    for share in SHARES:
+        factor = share * SOURCE_CAPACITANCE / CHOSEN_GATE
+        cells_path = corner.folder / f"cells_{share:.1f}.spice"
+        cells_path.write_text(scaled_cells(text, factor))
+        noise, bandwidth, power = point(corner, cells_path)
+        tag = f"{round(share * 100):03d}"
+        report(f"noise_na_{tag}", noise * 1e9)
+        report(f"bw_ghz_{tag}", bandwidth / 1e9)
+        report(f"power_mw_{tag}", power * 1e3)
+        noises[share] = noise
+    chosen = noises[round(CHOSEN_GATE / SOURCE_CAPACITANCE, 1)]
+    best_share = min(noises, key=noises.get)
+    report("noise_penalty_db", 10 * math.log10(chosen / noises[best_share]))
+    report("noise_minimum_share", best_share)
+
+
+if __name__ == "__main__":
+    main()

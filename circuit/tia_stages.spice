@@ -1,0 +1,23 @@
+* tia_stages: signal and replica gain stages
+.subckt tia_stages in inr out outr vcas vbp vdd vss
+
+* signal stage, 1 mA
+XM1 d1 in vss vss sg13_lv_nmos w=34u l=0.13u ng=16
+* Cgs+Cgd about 50 fF from the AC gate admittance, a fifth of the 250 fF photodiode and stray
+XM2 out vcas d1 vss sg13_lv_nmos w=24u l=0.13u ng=12
+* cascode narrower than M1 to keep the output node light
+XM3 out vbp vdd vdd sg13_lv_pmos w=48u l=0.2u ng=16
+* load at gm/ID near 6, long enough to be quieter than M1
+
+* replica stage, half width and half current
+XM1R d1r inr vss vss sg13_lv_nmos w=17u l=0.13u ng=8
+XM2R outr vcas d1r vss sg13_lv_nmos w=12u l=0.13u ng=6
+XM3R outr vbp vdd vdd sg13_lv_pmos w=24u l=0.2u ng=8
+
+* wire loads
+XCW1 in vss cparasitic c=8f
+XCW2 out vss cparasitic c=8f
+XCW3 d1 vss cparasitic c=3f
+XCW4 inr vss cparasitic c=6f
+XCW5 outr vss cparasitic c=6f
+.ends tia_stages
