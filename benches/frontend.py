@@ -55,10 +55,14 @@ def open_trimmed(corner, extra=(), cells=None):
     session = Session(netlist_lines(corner, extra, cells), corner.folder)
     tester = SimulatedTester(session)
     result = trim(tester)
+
+    # what the tester's own load adds to the dark reading at the trimmed codes
+    attached = tester.read_differential()
     tester.detach()
+    tester_error = abs(attached - tester.read_differential())
     tester.set_conditions(corner.temperature, corner.supply)
     tester.set_photocurrent(0.0)
-    return session, tester, result
+    return session, tester, result, tester_error
 
 
 def report(name, value, digits=4):

@@ -32,7 +32,7 @@ def data_source(bits):
 def main():
     corner = Corner()
     bits = measure.prbs7(BITS)
-    session, tester, result = open_trimmed(corner, extra=data_source(bits))
+    session, tester, result, _ = open_trimmed(corner, extra=data_source(bits))
 
     stop = FIRST_BIT + BITS * BIT_PERIOD
     session.command("save cmlp cmln")

@@ -11,7 +11,7 @@ NOISE_SWEEP = "noise v(out,outb) iph dec 40 1e5 2e9"
 
 def main():
     corner = Corner()
-    session, tester, result = open_trimmed(corner)
+    session, tester, result, tester_error = open_trimmed(corner)
 
     plot = session.run("op")
     offset = plot.scalar("out") - plot.scalar("outb")
@@ -37,6 +37,7 @@ def main():
     report("offset_untrimmed_mv", abs(untrimmed) * 1e3)
     report("trim_zt_ohm", result.zt_ohm)
     report("trim_offset_mv", result.offset_trimmed_v * 1e3)
+    report("tester_error_mv", tester_error * 1e3)
     print(f"converged = {int(result.converged)}")
     print(f"gain_code = {result.gain_code}")
     print(f"offset_code = {result.offset_code}")

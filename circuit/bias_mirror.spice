@@ -19,11 +19,12 @@ XRP pd vbp vss rppd w=0.5u l=39u
 XCP vbp vdd cap_cmim w=25.8u l=25.8u
 XMD3 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* cascode bias: a diode at the cascode's current density over 0.25 V of rppd,
-* so that vcas tracks the cascode's Vgs and the input device keeps about 0.25 V
+* cascode bias: a diode at the cascode's current density over 0.27 V of rppd,
+* so that vcas tracks the cascode's Vgs and the input device keeps about 0.25 V.
+* At 1.08 V the PMOS source of this branch nears triode and vcas falls by about 50 mV.
 XMCP cb pd vdd vdd sg13_lv_pmos w=1.2u l=0.2u
-XMCB cb cb cs vss sg13_lv_nmos w=0.6u l=0.13u
-XRCB cs vss vss rppd w=0.5u l=19.4u
+XMCB cb cb cs vss sg13_lv_nmos w=1.2u l=0.13u
+XRCB cs vss vss rppd w=0.5u l=21.4u
 XRCF cb vcas vss rppd w=0.5u l=17.5u
 XCCF vcas vss cap_cmim w=10u l=10u
 XMD4 vcas enb vss vss sg13_lv_nmos w=0.5u l=0.13u

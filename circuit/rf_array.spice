@@ -38,7 +38,8 @@ XN0 s0 gon0 in vss sg13_lv_nmos w=0.3u l=0.13u
 XP0 s0 goff0 in vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * damping across the array
-XCF out in cap_cmim w=1.8u l=1.8u
+XCF out in cap_cmim w=2.1u l=2.1u
+* about 7 fF, set by peaking at ff_cold with the bond
 
 * wire loads
 XCW1 out vss cparasitic c=4f

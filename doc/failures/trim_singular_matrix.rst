@@ -1,0 +1,17 @@
+Singular matrix during the offset search
+========================================
+
+Seen
+  Six of twenty mismatch samples at tt stopped the trim with "Warning: singular matrix: check nodes
+  n.xdut.xrf.xr0g.nr1#i2 and n.xdut.xrf.xr0f.nr1#i2". The session treats that line as a failed
+  analysis, as it must, so the sample gave no figures.
+
+Cause
+  When a feedback leg's transmission gate is off, the leg's far end connects only to the gate's junctions,
+  whose conductance is near zero, so the first Newton step from the previous solution can find the matrix
+  singular. ngspice then recovers by gmin stepping, but the reading cannot be told apart from a failure.
+
+Fix
+  ``rshunt=1e12`` in the simulator options ([spice] in the configuration) puts 1 TOhm from every node to
+  ground, about 0.6 pA at the input's potential and well under the leakage of the kit's junctions. The
+  session still fails on any singular-matrix line, and none has been seen since.
