@@ -18,5 +18,6 @@ Tried
 Fix
   The cascode was doubled to 48 um (21 uA/um), so it needs 60 mV less gate voltage, and the bias diode
   with it, and the degeneration resistor went from 10 to 10.9 kOhm. The drop from 1.2 V to 1.08 V is now
-  0.30 dB, and the ss corners read 63.06 dBOhm or more in the mismatch run. The margin is thin, and the
-  vcas branch still loses current at 1.08 V.
+  0.30 dB. In the full sign-off run the lowest sample reads 63.00 dBOhm (ss_cold sample 5), so the row is
+  met with no margin to spare. The vcas branch still loses current at 1.08 V; a bias that holds M1's
+  drain voltage independent of the supply is the next step when the corners are closed.
