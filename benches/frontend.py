@@ -3,9 +3,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tia import measure  # noqa: E402
 from tia.ngspice import Session  # noqa: E402
 from tia.tester import SimulatedTester  # noqa: E402
 from tia.trim import trim  # noqa: E402
@@ -61,8 +64,24 @@ def open_trimmed(corner, extra=(), cells=None):
     tester.detach()
     tester_error = abs(attached - tester.read_differential())
     tester.set_conditions(corner.temperature, corner.supply)
-    tester.set_photocurrent(0.0)
     return session, tester, result, tester_error
+
+
+def transimpedance(session):
+    """Frequency, |out - outb| per ampere of photocurrent, and its midband value."""
+    plot = session.run("ac dec 40 1e5 2e10")
+    freq = np.real(plot.vector("frequency"))
+    zt = np.abs(plot.vector("out") - plot.vector("outb"))
+    return freq, zt, measure.midband(freq, zt)
+
+
+def input_noise(session, midband):
+    """Integrated output noise over midband transimpedance, in A rms.
+
+    The sweep runs past 1.5 GHz because a log grid stops just short of its end point.
+    """
+    plot = session.run("noise v(out,outb) iph dec 40 1e5 2e9")
+    return measure.input_noise(np.real(plot.vector("frequency")), np.real(plot.vector("onoise_spectrum")), midband)
 
 
 def report(name, value, digits=4):

@@ -8,10 +8,7 @@ the 250 fF of photodiode and stray. The gain code stays at 7, untrimmed.
 import math
 import re
 
-import numpy as np
-
-from frontend import Corner, report
-from frontend import netlist_lines
+from frontend import Corner, input_noise, netlist_lines, report, transimpedance
 from tia import measure
 from tia.ngspice import Session
 
@@ -48,13 +45,9 @@ def point(corner, cells_path):
             session.alter(f"vgain{bit} dc={corner.supply * (GAIN_CODE >> bit & 1)!r}")
         plot = session.run("op")
         power = -plot.scalar("i(vsupply)") * corner.supply
-        plot = session.run("ac dec 40 1e5 2e10")
-        freq = np.real(plot.vector("frequency"))
-        zt = np.abs(plot.vector("out") - plot.vector("outb"))
-        zmid = measure.midband(freq, zt)
+        freq, zt, zmid = transimpedance(session)
         bandwidth = measure.bandwidth(freq, zt, zmid)
-        plot = session.run("noise v(out,outb) iph dec 40 1e5 2e9")
-        noise = measure.input_noise(np.real(plot.vector("frequency")), np.real(plot.vector("onoise_spectrum")), zmid)
+        noise = input_noise(session, zmid)
     finally:
         session.close()
     return noise, bandwidth, power

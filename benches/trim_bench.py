@@ -1,32 +1,20 @@
 #!/usr/bin/env python3
 """Production trim, then transimpedance, bandwidth, peaking, noise and offset at the corner."""
-import numpy as np
-
-from frontend import Corner, open_trimmed, report
+from frontend import Corner, input_noise, open_trimmed, report, transimpedance
 from tia import measure
-
-AC_SWEEP = "ac dec 40 1e5 2e10"
-NOISE_SWEEP = "noise v(out,outb) iph dec 40 1e5 2e9"
 
 
 def main():
     corner = Corner()
     session, tester, result, tester_error = open_trimmed(corner)
 
-    plot = session.run("op")
-    offset = plot.scalar("out") - plot.scalar("outb")
+    offset = tester.read_differential()
     tester.set_offset_code(0)
-    plot = session.run("op")
-    untrimmed = plot.scalar("out") - plot.scalar("outb")
+    untrimmed = tester.read_differential()
     tester.set_offset_code(result.offset_code)
 
-    plot = session.run(AC_SWEEP)
-    freq = np.real(plot.vector("frequency"))
-    zt = np.abs(plot.vector("out") - plot.vector("outb"))
-    zmid = measure.midband(freq, zt)
-
-    plot = session.run(NOISE_SWEEP)
-    noise = measure.input_noise(np.real(plot.vector("frequency")), np.real(plot.vector("onoise_spectrum")), zmid)
+    freq, zt, zmid = transimpedance(session)
+    noise = input_noise(session, zmid)
     session.close()
 
     report("zt_dbohm", measure.to_dbohm(zmid), 5)

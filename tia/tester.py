@@ -41,9 +41,9 @@ class Tester(abc.ABC):
 class TesterSpec:
     """What the trim assumes of the tester's output measurement, per pin.
 
-    outb sits behind about 80 kOhm, so a 10 MOhm tester input or 50 nA of
-    leakage reads outb about 4.4 mV low and the offset trim would null that
-    false difference; these limits keep the error near 0.1 mV.
+    outb sits behind about 60 kOhm, so a 10 MOhm tester input reads it about
+    4 mV low (7 mV with 50 nA of leakage added) and the offset trim would null
+    that false difference; these limits keep the error near 0.1 mV.
     """
 
     input_resistance_min: float = 1e9
