@@ -2,6 +2,7 @@ stability: loop gain of the signal and replica loops by Tian's method
 * The blocks are wired as in postdiode_tia, with a probe at the output of each stage:
 * vprobe in series (voltage run) and iprobe into the loaded side (current run).
 .include benches/supply.inc
+.include circuit/postdiode_tia.spice
 .include benches/photodiode.inc
 
 ibench vdd ibias dc 50u
@@ -12,6 +13,7 @@ vprobe_replica outr outr_stage dc 0 ac 0
 iprobe_replica 0 outr dc 0 ac 0
 xrf out in gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 vdd 0 rf_array
 xreplica outr inr outb 0 replica_rf
+xwiring in out inr outr 0 core_wiring
 xdac in inr vbn tosig torep mag2 mag1 mag0 0 offset_dac
 xbias ibias en enb vbp vcas vbn vdd 0 bias_mirror
 xdecoder gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en

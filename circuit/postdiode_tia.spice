@@ -7,4 +7,13 @@ XDAC in inr vbn tosig torep mag2 mag1 mag0 vss offset_dac
 XBIAS ibias en enb vbp vcas vbn vdd vss bias_mirror
 XDECODER gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en
 + gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb vdd vss trim_decoder
+XWIRING in out inr outr vss core_wiring
 .ends postdiode_tia
+
+* core_wiring: metal between the blocks, which no cell's extraction holds
+.subckt core_wiring in out inr outr vss
+XCIN in vss cparasitic c=12f
+XCOUT out vss cparasitic c=12f
+XCINR inr vss cparasitic c=6f
+XCOUTR outr vss cparasitic c=6f
+.ends core_wiring

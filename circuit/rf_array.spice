@@ -41,7 +41,4 @@ XP0 s0 goff0 in vdd sg13_lv_pmos w=0.5u l=0.13u
 XCF out in cap_cmim w=2.1u l=2.1u
 * about 7 fF, set by peaking at ff_cold with the bond
 
-* wire loads
-XCW1 out vss cparasitic c=4f
-XCW2 in vss cparasitic c=4f
 .ends rf_array

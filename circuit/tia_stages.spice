@@ -14,10 +14,4 @@ XM1R d1r inr vss vss sg13_lv_nmos w=17u l=0.13u ng=8
 XM2R outr vcas d1r vss sg13_lv_nmos w=24u l=0.13u ng=12
 XM3R outr vbp vdd vdd sg13_lv_pmos w=24u l=0.2u ng=8
 
-* wire loads
-XCW1 in vss cparasitic c=8f
-XCW2 out vss cparasitic c=8f
-XCW3 d1 vss cparasitic c=3f
-XCW4 inr vss cparasitic c=6f
-XCW5 outr vss cparasitic c=6f
 .ends tia_stages
