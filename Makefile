@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim power function stability startup sweep
 DECODER := build/circuit/trim_decoder.spice
 
-.PHONY: all decoder typical check test signoff tables clean
+.PHONY: all decoder typical check test signoff tables sweep noise-table clean
 
 all: typical
 
@@ -38,6 +38,14 @@ signoff: $(DECODER)
 tables:
 	$(PYTHON) scripts/device_tables.py --kind nmos --length 0.13 --vds 0.3
 	$(PYTHON) scripts/device_tables.py --kind pmos --length 0.2 --vds 0.35
+
+# input-device size sweep at tt, with its table (doc/abidi_sweep.rst)
+sweep: $(DECODER)
+	$(PYTHON) scripts/sweep_table.py
+
+# noise contributions by block at tt, 27 C and 85 C
+noise-table: $(DECODER)
+	$(PYTHON) scripts/noise_table.py
 
 clean:
 	rm -rf build

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Input-device size sweep at fixed gm/ID and feedback resistance (Abidi's noise minimum).
 
-The whole signal stage (input device, cascode, load) is scaled by finger count,
+The whole signal stage (input device, cascode, load) of the schematic is scaled by finger count,
 so its current density and gm/ID stay fixed while Cg runs from 0.1 to 1 times
 the 250 fF of photodiode and stray. The gain code stays at 7, untrimmed.
 """
 import math
 import re
 
-from frontend import Corner, input_noise, netlist_lines, report, transimpedance
+from frontend import ROOT, Corner, input_noise, netlist_lines, report, transimpedance
 from tia import measure
 from tia.ngspice import Session
 
@@ -19,22 +19,31 @@ SIGNAL_DEVICES = ("XM1", "XM2", "XM3")
 GAIN_CODE = 7
 
 
-def scaled_cells(text, factor):
-    """The cells file with the signal stage's devices scaled by `factor` in width and fingers."""
-    start = text.index(".subckt tia_stages")
-    end = text.index(".ends", start)
-    body = text[start:end]
+def scaled_cells(cells, schematic, factor):
+    """The cells file with tia_stages replaced by its schematic, the signal stage scaled by `factor`.
+
+    Once tia_stages is drawn, the cells file holds its extraction, whose devices carry
+    the extractor's names and sizes; the sweep scales the schematic instead.
+    """
+    start = schematic.index(".subckt tia_stages")
+    end = schematic.index(".ends", start)
+    body = schematic[start:end]
     for device in SIGNAL_DEVICES:
-        pattern = re.compile(rf"^({device} .*?\bw=)([0-9.]+)u( .*?\bng=)(\d+)", re.MULTILINE | re.IGNORECASE)
-        match = pattern.search(body)
-        if match is None:
-            raise SystemExit(f"{device} with w= and ng= not found in tia_stages")
-        fingers = int(match.group(4)) * factor
-        if abs(fingers - round(fingers)) > 1e-9:
-            raise SystemExit(f"{device}: {factor} times {match.group(4)} fingers is not whole")
-        width = float(match.group(2)) * factor
-        body = body[:match.start()] + f"{match.group(1)}{width:.4f}u{match.group(3)}{round(fingers)}" + body[match.end():]
-    return text[:start] + body + text[end:]
+        pattern = re.compile(rf"^({device}(?!R)\w* .*?\bw=)([0-9.]+)u( .*?\bng=)(\d+)", re.MULTILINE | re.IGNORECASE)
+        matches = list(pattern.finditer(body))
+        if not matches:
+            raise SystemExit(f"{device} with w= and ng= not found in the tia_stages schematic")
+        for match in reversed(matches):
+            fingers = int(match.group(4)) * factor
+            if abs(fingers - round(fingers)) > 1e-9:
+                raise SystemExit(f"{device}: {factor} times {match.group(4)} fingers is not whole")
+            width = float(match.group(2)) * factor
+            body = body[:match.start()] + f"{match.group(1)}{width:.4f}u{match.group(3)}{round(fingers)}" + body[match.end():]
+
+    found = re.search(r"^\.subckt\s+tia_stages\b.*?^\.ends\b[^\n]*", cells, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if found is None:
+        raise SystemExit("no tia_stages subcircuit in the cells file")
+    return cells[:found.start()] + body + ".ends tia_stages" + cells[found.end():]
 
 
 def point(corner, cells_path):
@@ -55,12 +64,13 @@ def point(corner, cells_path):
 
 def main():
     corner = Corner()
-    text = open(corner.netlist).read()
+    cells = open(corner.netlist).read()
+    schematic = (ROOT / "circuit" / "tia_stages.spice").read_text()
     noises = {}
     for share in SHARES:
         factor = share * SOURCE_CAPACITANCE / CHOSEN_GATE
         cells_path = corner.folder / f"cells_{share:.1f}.spice"
-        cells_path.write_text(scaled_cells(text, factor))
+        cells_path.write_text(scaled_cells(cells, schematic, factor))
         noise, bandwidth, power = point(corner, cells_path)
         tag = f"{round(share * 100):03d}"
         report(f"noise_na_{tag}", noise * 1e9)

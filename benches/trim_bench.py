@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 """Production trim, then transimpedance, bandwidth, peaking, noise and offset at the corner."""
+import math
+
 from frontend import Corner, input_noise, open_trimmed, report, transimpedance
 from tia import measure
+from tia.trim import Measurement
+
+LOW_SUPPLY = 1.08
 
 
 def main():
@@ -13,6 +18,15 @@ def main():
     untrimmed = tester.read_differential()
     tester.set_offset_code(result.offset_code)
 
+    # the same die's DC transimpedance at 1.2 V and at 1.08 V, at the corner's temperature
+    readings = Measurement(tester)
+    dc = {}
+    for supply in (1.2, LOW_SUPPLY):
+        tester.set_conditions(corner.temperature, supply)
+        dc[supply] = readings.transimpedance(result.gain_code)
+    tester.set_photocurrent(0.0)
+    tester.set_conditions(corner.temperature, corner.supply)
+
     freq, zt, zmid = transimpedance(session)
     noise = input_noise(session, zmid)
     session.close()
@@ -21,6 +35,7 @@ def main():
     report("bw_ghz", measure.bandwidth(freq, zt, zmid) / 1e9)
     report("peaking_db", measure.peaking_db(freq, zt, zmid))
     report("noise_na", noise * 1e9)
+    report("zt_supply_change_db", abs(20 * math.log10(dc[LOW_SUPPLY] / dc[1.2])))
     report("offset_mv", abs(offset) * 1e3)
     report("offset_untrimmed_mv", abs(untrimmed) * 1e3)
     report("trim_zt_ohm", result.zt_ohm)

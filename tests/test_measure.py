@@ -8,11 +8,11 @@ import pytest
 
 from tia.measure import (bandwidth, eye, input_noise, integrated_noise, loop_gain_tian, midband,
                          peaking_db, phase_margin, prbs7, to_dbohm)
+from tools import ngspice
 from tia.readout import check_log, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-NGSPICE = "/usr/local/bin/ngspice"
 
 
 # Fixtures
@@ -477,7 +477,7 @@ def run_deck(deck, folder):
     run = ROOT / "build" / "tests" / folder
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
-    result = subprocess.run([NGSPICE, "-b", str(CASES / deck)], cwd=run, capture_output=True,
+    result = subprocess.run([ngspice(), "-b", str(CASES / deck)], cwd=run, capture_output=True,
                             text=True, timeout=120)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log

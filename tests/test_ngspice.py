@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from tia.ngspice import Session, SimulationError
+from tools import kit
 
 CASES = Path(__file__).parent / "cases"
 BUILD = Path(__file__).parents[1] / "build" / "tests" / "ngspice"
@@ -158,7 +159,8 @@ def test_temperature_takes_effect(divider):
 
 
 def test_kit_resistor_follows_temperature(run_folder):
-    with Session(deck("ngspice_rppd.sp"), run_folder) as session:
+    lines = [line.replace("{kit}", str(kit())) for line in deck("ngspice_rppd.sp")]
+    with Session(lines, run_folder) as session:
         session.set_temperature(27)
         cool = -session.run("op").scalar("i(vin)")
         session.set_temperature(85)

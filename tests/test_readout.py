@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tools import ngspice
 from tia.readout import check_log, read_figures, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-NGSPICE = "/usr/local/bin/ngspice"
 CORNER = 1 / (2 * math.pi * 1e3 * 1e-12)
 COLUMNS = ["mag(v(out))", "ph(v(out))"]
 
@@ -30,7 +30,7 @@ def rc_run():
     run = ROOT / "build" / "tests" / "readout_rc"
     shutil.rmtree(run, ignore_errors=True)
     run.mkdir(parents=True)
-    result = subprocess.run([NGSPICE, "-b", str(CASES / "readout_rc.sp")], cwd=run,
+    result = subprocess.run([ngspice(), "-b", str(CASES / "readout_rc.sp")], cwd=run,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     return run, result.stdout + result.stderr

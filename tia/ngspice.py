@@ -14,11 +14,11 @@ import ctypes.util
 import math
 import os
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 
-LIBRARY_FALLBACK = "/usr/local/lib/libngspice.so"
 
 # Lines that ngspice 45 prints on failures, collected by provoking each one.
 # "gmin stepping failed" and "source stepping failed" are not listed: ngspice
@@ -81,11 +81,12 @@ class _Library:
     def __init__(self):
         path = ctypes.util.find_library("ngspice")
         if path is None:
-            if not os.path.exists(LIBRARY_FALLBACK):
-                raise SimulationError(
-                    f"libngspice not found by the loader nor at {LIBRARY_FALLBACK}"
-                )
-            path = LIBRARY_FALLBACK
+            # the library installed beside the ngspice on PATH
+            program = shutil.which("ngspice")
+            beside = Path(program).resolve().parent.parent / "lib" / "libngspice.so" if program else None
+            if beside is None or not beside.exists():
+                raise SimulationError("libngspice not found by the loader nor beside ngspice on PATH")
+            path = str(beside)
         try:
             self.dll = ctypes.CDLL(path)
         except OSError as error:
@@ -105,6 +106,8 @@ class _Library:
         dll.ngSpice_CurPlot.restype = ctypes.c_char_p
         dll.ngSpice_AllPlots.argtypes = []
         dll.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
+        dll.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        dll.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         dll.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         dll.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
 
@@ -173,6 +176,13 @@ class Plot:
         self.analysis = analysis
         self.names = tuple(names)
         self.temperature = temperature
+
+    def vector_names(self):
+        self.session._check_open()
+        names = []
+        for plot_name in self.names:
+            names += _strings(self.session._library.dll.ngSpice_AllVecs(plot_name.encode()))
+        return names
 
     def vector(self, name):
         self.session._check_open()

@@ -43,7 +43,9 @@ class TrimResult:
     readings: tuple
 
 
-class _Measurement:
+class Measurement:
+    """Checked readings through the tester, each kept in order."""
+
     def __init__(self, tester):
         self.tester = tester
         self.readings = []
@@ -123,7 +125,7 @@ def _search(measure, codes, target, rising, known=None):
 
 
 def trim(tester, target_ohm=1496.0):
-    measurement = _Measurement(tester)
+    measurement = Measurement(tester)
     tester.set_conditions(TEMPERATURE, SUPPLY)
     tester.set_enable(True)
     tester.set_offset_code(0)

@@ -1,8 +1,8 @@
 * Kit rppd resistor driven at 1 V, for the temperature check
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_typ
 vin in 0 dc 1
 xr in 0 0 rppd w=0.5u l=5u
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+pre_osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
 .endc
 .end
