@@ -1,7 +1,7 @@
 # postdiode-tia: build, typical results, and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := trim power function stability startup sweep
+BENCHES := trim power function stability startup sweep headroom
 DECODER := build/circuit/trim_decoder.spice
 
 .PHONY: all decoder typical check test signoff tables sweep noise-table clean

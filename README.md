@@ -31,6 +31,11 @@ stray (doc/abidi_sweep.rst). A replica at half width and half current, with a 12
 the same feedback resistance, gives `outb` the same operating point; its low-pass keeps the replica's
 wideband noise out of the signal band. The offset DAC sinks 2.1 uA steps from either input.
 
+In the dark `out` equals `outb`. Photocurrent drawn out of `in` raises `out` above that dark level by
+Iph times Zt, so the CML pair sees a unipolar signal whose mean it must remove; the post-amplifier does
+that, and the on-chip offset loop of later work will do it on the die. The function bench therefore
+decides each bit against the mean of the output waveform, not against zero.
+
 ## Results
 
 All figures are from `signoff run signoff/postdiode_tia.toml` on 2026-12-22, on the schematic (with
