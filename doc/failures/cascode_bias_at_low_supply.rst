@@ -16,8 +16,11 @@ Tried
   raised peaking to 1.3 dB at tt. Neither was kept.
 
 Fix
-  The cascode was doubled to 48 um (21 uA/um), so it needs 60 mV less gate voltage, and the bias diode
-  with it, and the degeneration resistor went from 10 to 10.9 kOhm. The drop from 1.2 V to 1.08 V is now
-  0.30 dB. In the full sign-off run the lowest sample reads 63.00 dBOhm (ss_cold sample 5), so the row is
-  met with no margin to spare. The vcas branch still loses current at 1.08 V; a bias that holds M1's
-  drain voltage independent of the supply is the next step when the corners are closed.
+  The cascode was doubled to 48 um (21 uA/um), so it needs 60 mV less gate voltage. That left the lowest
+  sample at 63.00 dBOhm (ss_cold sample 5), met with no margin, so the vcas branch was then replaced.
+  vcas now comes from a copy of the cascode over a triode copy of M1, fed by a wide, long PMOS near weak
+  inversion whose current follows a copy of the load. V(d1) sits 80 to 90 mV above M1's saturation
+  voltage at each corner's own supply, and at least 40 mV over 1.0 to 1.32 V (``headroom`` bench, row
+  ``drain_margin``). The Zt change from 1.2 V to 1.08 V at ss_cold fell from 0.35 to 0.28 dB. With an
+  ideal, fixed vcas it is still 0.25 dB, so the rest is not the cascode bias: the loop gain falls as the
+  load's drain-source voltage (vdd minus Vgs1, 0.35 V at ss_cold) nears its saturation voltage.
