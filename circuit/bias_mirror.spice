@@ -12,7 +12,7 @@ XMD2 vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * PMOS reference, 62.5 uA, one finger of the 16-finger load
 XMB2 pd vbn vss vss sg13_lv_nmos w=15u l=2u
-XMBP pd pd vdd vdd sg13_lv_pmos w=3u l=0.2u
+XMBP pd pd vdd vdd sg13_lv_pmos w=5u l=0.2u
 
 * vbp low-pass, 20 kOhm and 1 pF, 8 MHz, to the supply
 XRP pd vbp vss rppd w=0.5u l=39u
@@ -24,7 +24,7 @@ XMD3 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * across it at ss_cold and 1.08 V. The feed follows a copy of the load's current, so V(d1) follows
 * M1's saturation voltage over process and temperature: 80 to 90 mV above it at each corner's
 * own supply, and up to 30 mV more at 1.32 V.
-XMLC la vbp vdd vdd sg13_lv_pmos w=1.5u l=0.2u
+XMLC la vbp vdd vdd sg13_lv_pmos w=2.5u l=0.2u
 * load copy: half a load finger, 34 uA
 XMA la la vss vss sg13_lv_nmos w=12u l=4u ng=3
 * holds the copy's drain 0.2 V below the output; long for matching
