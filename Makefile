@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim power function stability startup sweep headroom
 DECODER := build/circuit/trim_decoder.spice
 
-.PHONY: all decoder typical check test signoff tables sweep noise-table clean
+.PHONY: all decoder layout layout-png typical check test signoff tables sweep noise-table clean
 
 all: typical
 
@@ -13,8 +13,16 @@ decoder: $(DECODER)
 $(DECODER): rtl/trim_decoder.sv scripts/decoder_netlist.py
 	$(PYTHON) scripts/decoder_netlist.py --out $@
 
+# tia_stages and rf_array from the kit's PCells
+layout:
+	$(PYTHON) layout/draw_core.py --out build/gds
+
+# pictures of the drawn cells for the README
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py
+
 # every bench once at the typical corner, nominal devices
-typical: $(DECODER)
+typical: $(DECODER) layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/postdiode_tia.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -24,7 +32,7 @@ check: test signoff
 test: $(DECODER)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DECODER)
+signoff: $(DECODER) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	@for config in $(CONFIGS); do \
