@@ -1,16 +1,22 @@
 * replica_rf: replica feedback, dummy photodiode load and output low-pass
 .subckt replica_rf outr inr outb vss
 
-* Six 9.9 kOhm units in parallel, 1.65 kOhm, equal to the signal array at code 7,
-* so that an offset-trim current steps both sides alike.
-XRF1 outr inr vss rppd w=0.5u l=19.2u
-XRF2 outr inr vss rppd w=0.5u l=19.2u
-XRF3 outr inr vss rppd w=0.5u l=19.2u
-XRF4 outr inr vss rppd w=0.5u l=19.2u
-XRF5 outr inr vss rppd w=0.5u l=19.2u
-XRF6 outr inr vss rppd w=0.5u l=19.2u
-XCF outr inr cap_cmim w=2.6u l=2.6u
-* damping, as in the signal array
+* Feedback of the signal array's unit (rppd w 0.5 um, l 7.62 um): four strings of two and one
+* of three, 1.72 kOhm, within 1% of the signal array at code 7, so that an offset-trim current
+* steps both sides alike.
+XRF1A outr rf1 vss rppd w=0.5u l=7.62u
+XRF1B rf1 inr vss rppd w=0.5u l=7.62u
+XRF2A outr rf2 vss rppd w=0.5u l=7.62u
+XRF2B rf2 inr vss rppd w=0.5u l=7.62u
+XRF3A outr rf3 vss rppd w=0.5u l=7.62u
+XRF3B rf3 inr vss rppd w=0.5u l=7.62u
+XRF4A outr rf4 vss rppd w=0.5u l=7.62u
+XRF4B rf4 inr vss rppd w=0.5u l=7.62u
+XRF5A outr rf5a vss rppd w=0.5u l=7.62u
+XRF5B rf5a rf5b vss rppd w=0.5u l=7.62u
+XRF5C rf5b inr vss rppd w=0.5u l=7.62u
+XCF outr inr cap_cmim w=2.72u l=2.72u
+* damping: 10.3 fF from outr to inr after the strings' middle nodes, 17.3 ps with the resistor as before
 
 * dummy input capacitance
 XCIN inr vss cap_cmim w=9.1u l=9.1u

@@ -320,7 +320,7 @@ def draw_tia_stages():
 
 def draw_rf_array():
     # Sizes of circuit/rf_array.spice, in um
-    UNIT = (0.5, 7.47)  # every rppd unit: w, l
+    UNIT = (0.5, 7.62)  # every rppd unit: w, l
     SWITCHES = {3: (3.2, 0.13, 1), 2: (1.6, 0.13, 1), 1: (4.5, 0.13, 2), 0: (1.88, 0.13, 2)}  # PMOS on leg k: w, l, fingers
     # cap_cmim: top-plate net, bottom-plate net, side. 1.145 um, not the kit's minimum of
     # 1.14, because MIM.f asks for 1.30 um2 and 1.14 um squared is 1.2996

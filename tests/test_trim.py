@@ -19,6 +19,9 @@ CONDUCTANCE_STEP = 14.4e-6
 OFFSET_CURRENT_STEP = 2e-6
 
 
+# the design value that the fake code laws are built around
+FAKE_TARGET = 1496.0
+
 def fake_zt(gain_code):
     return LOOP / (CONDUCTANCE_STEP * (55.6 - gain_code))
 
@@ -85,7 +88,7 @@ def closest(values, target):
 
 
 def test_gain_finds_the_known_code():
-    result = trim(FakeTester(), target_ohm=1496.0)
+    result = trim(FakeTester(), target_ohm=FAKE_TARGET)
     assert result.gain_code == 9
     assert result.gain_code == closest([measured_zt(fake_zt, c) for c in range(16)], 1496.0)
     assert result.zt_ohm == pytest.approx(fake_zt(9), rel=1e-9)
@@ -135,7 +138,7 @@ def test_local_best_outside_tolerance_is_not_converged():
     def zt(code):
         return flat.get(code, fake_zt(code))
 
-    result = trim(FakeTester(zt=zt), target_ohm=1496.0)
+    result = trim(FakeTester(zt=zt), target_ohm=FAKE_TARGET)
     assert result.gain_code == 9
     assert not result.gain_converged
     assert not result.converged
@@ -146,7 +149,7 @@ def test_local_best_outside_tolerance_is_not_converged():
 ])
 def test_offset_side_and_magnitude(untrimmed, expected_code):
     dark = fake_dark(untrimmed)
-    result = trim(FakeTester(dark=dark))
+    result = trim(FakeTester(dark=dark), target_ohm=FAKE_TARGET)
     assert result.gain_code == 9
     assert result.offset_code == expected_code
     side = expected_code & 8
@@ -162,7 +165,7 @@ def test_offset_tie_keeps_the_lower_magnitude():
         sign = -1.0 if offset_code & 8 else 1.0
         return -0.009765625 + sign * 0.00390625 * (offset_code & 7)
 
-    result = trim(FakeTester(dark=dark))
+    result = trim(FakeTester(dark=dark), target_ohm=FAKE_TARGET)
     assert result.offset_code == 2
     assert result.offset_trimmed_v == -0.001953125
     assert result.offset_converged
@@ -170,7 +173,7 @@ def test_offset_tie_keeps_the_lower_magnitude():
 
 @pytest.mark.parametrize("untrimmed, expected_code", [(-40e-3, 7), (40e-3, 15)])
 def test_offset_beyond_the_range_is_not_converged(untrimmed, expected_code):
-    result = trim(FakeTester(dark=fake_dark(untrimmed)))
+    result = trim(FakeTester(dark=fake_dark(untrimmed)), target_ohm=FAKE_TARGET)
     assert result.offset_code == expected_code
     assert result.gain_converged
     assert not result.offset_converged
@@ -180,7 +183,7 @@ def test_offset_beyond_the_range_is_not_converged(untrimmed, expected_code):
 @pytest.mark.parametrize("untrimmed", [-7.4e-3, 7.4e-3])
 def test_readings_log(untrimmed):
     tester = FakeTester(dark=fake_dark(untrimmed))
-    result = trim(tester)
+    result = trim(tester, target_ohm=FAKE_TARGET)
     gain = [r for r in result.readings if r.trim == "gain"]
     offset = [r for r in result.readings if r.trim == "offset"]
     assert result.readings == tuple(gain + offset)
@@ -204,13 +207,13 @@ def test_readings_log(untrimmed):
 @pytest.mark.parametrize("fault", [math.nan, math.inf, None, "open", 1.5, -1.5])
 def test_bad_reading_ends_the_run(fault_at, fault):
     with pytest.raises(TrimError):
-        trim(FakeTester(fault_at=fault_at, fault=fault))
+        trim(FakeTester(fault_at=fault_at, fault=fault), target_ohm=FAKE_TARGET)
 
 
 @pytest.mark.parametrize("fault_at", [2, 12])
 def test_tester_failure_ends_the_run(fault_at):
     with pytest.raises(LostContact):
-        trim(FakeTester(fault_at=fault_at, fault=LostContact("no contact")))
+        trim(FakeTester(fault_at=fault_at, fault=LostContact("no contact")), target_ohm=FAKE_TARGET)
 
 
 # Stand-in deck: the same laws written in Python.
@@ -241,7 +244,7 @@ def standin(request):
 @pytest.mark.parametrize("replica_reference, expected_offset_code", [(0.5574, 2), (0.5440, 10)])
 def test_simulated_chain_finds_the_known_codes(standin, replica_reference, expected_offset_code):
     standin.alter(f"vrefreplica dc={replica_reference!r}")
-    result = trim(instrument.SimulatedTester(standin))
+    result = trim(instrument.SimulatedTester(standin), target_ohm=FAKE_TARGET)
 
     def zt(code):
         high = standin_differential(code, 0, 25e-6, 1e9, 1e-9, replica_reference)

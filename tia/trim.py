@@ -17,6 +17,10 @@ GAIN_CODES = range(16)
 OFFSET_MAGNITUDES = range(8)
 OFFSET_SIDE_REPLICA = 8
 
+# 63.73 dBOhm at 27 C and 1.2 V, 0.23 dB above the nominal 63.5. The low supply and heat take
+# up to 0.5 dB off a trimmed die, so this centres the corners in the 63.0 to 64.0 window.
+TARGET_OHM = 1536.0
+
 
 class TrimError(RuntimeError):
     pass
@@ -124,7 +128,7 @@ def _search(measure, codes, target, rising, known=None):
     return chosen, values, within and closest and not beyond_top and not beyond_bottom
 
 
-def trim(tester, target_ohm=1496.0):
+def trim(tester, target_ohm=TARGET_OHM):
     measurement = Measurement(tester)
     tester.set_conditions(TEMPERATURE, SUPPLY)
     tester.set_enable(True)

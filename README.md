@@ -9,7 +9,7 @@ with at least 1.5 GHz of bandwidth, and every die is trimmed once in production 
                  +---------------------------------------------------------------+
   photodiode --->| in --+-- M1 + cascode + PMOS load --+------------------------ |---> out
   (bench model)  |      |                              |                         |
-                 |      +------- rf_array (rppd, TG) --+                         |
+                 |      +----- rf_array (rppd, PMOS) --+                         |
                  |      ^                                                        |
                  |  offset_dac --> inr -- replica stage, half current -- outr    |
                  |                 |                                    |        |
