@@ -11,9 +11,11 @@ XWIRING in out inr outr vss core_wiring
 .ends postdiode_tia
 
 * core_wiring: metal between the blocks, which no cell's extraction holds
+* From the floor plan at about 0.1 fF/um: in runs about 60 um (array, DAC, pad), out about 80 um
+* (array, CML pair), inr and outr about 30 um each.
 .subckt core_wiring in out inr outr vss
-XCIN in vss cparasitic c=12f
-XCOUT out vss cparasitic c=12f
-XCINR inr vss cparasitic c=6f
-XCOUTR outr vss cparasitic c=6f
+XCIN in vss cparasitic c=6f
+XCOUT out vss cparasitic c=8f
+XCINR inr vss cparasitic c=3f
+XCOUTR outr vss cparasitic c=3f
 .ends core_wiring

@@ -55,8 +55,8 @@ XCC2 out s2 cap_cmim w=1.145u l=1.145u
 XCI1 s1 in cap_cmim w=1.145u l=1.145u
 
 * damping across the array
-XCF out in cap_cmim w=2.28u l=2.28u
-* 8.2 fF; the taps take about 2.3 fF off, leaving 5.7 to 6.1 fF from out to in at 1.5 GHz
-* at every code, as the former array had at its nominal code (5.5 to 6.0 fF at codes 6 and 7)
+XCF out in cap_cmim w=2.1u l=2.1u
+* 7.0 fF, set on the extracted core, where the layout adds about 2 fF from out to in; the taps
+* take about 2.3 fF off, so the array shows under 5 fF at 1.5 GHz on the schematic
 
 .ends rf_array
