@@ -16,9 +16,22 @@ sizes; the rest of the circuit is the run's own netlist. ``make sweep`` runs it 
 Results of ``signoff run signoff/postdiode_tia.toml`` on 2026-12-23, the design as it stands (schematic
 of the stage, tt):
 
-@CURRENT@
+=========  ==========  ===============  ===========
+Cg / 250f  noise (nA)  bandwidth (GHz)  power (mW)
+=========  ==========  ===============  ===========
+0.1        278.7       1.73             1.51
+0.2        230.5       2.11             2.14
+0.3        204.0       2.15             2.77
+0.4        186.2       2.06             3.41
+0.5        172.9       1.90             4.04
+0.6        162.3       1.70             4.67
+0.7        153.5       1.49             5.31
+0.8        146.0       1.30             5.94
+0.9        139.5       1.13             6.58
+1.0        133.7       1.00             7.21
+=========  ==========  ===============  ===========
 
-The chosen size (0.2) sits @PENALTY@ dB (10 log10 of the noise ratio) above the sweep's minimum, which lies
+The chosen size (0.2) sits 2.37 dB (10 log10 of the noise ratio) above the sweep's minimum, which lies
 at the top of the sweep, against the specification's 0.5 dB. The row is unmet and stays in the pending
 list.
 

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who worked
 concrete cases by hand (headroom, range, stability and start-up at the worst corner, and the trim's
-sequences). A second review added case C1. Each finding below names the test or run that covers it in
-this project. Where the run exists but the row is still unmet, the row stands in ``signoff/pending``.
+sequences). A second review added case C1, and the first full run, the crossings and a review of the
+revised plan added D1 to D16. Each finding below names the test or run that covers it in this project.
+Where the run exists but the row is still unmet, the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,10 +31,11 @@ this project. Where the run exists but the row is still unmet, the row stands in
    * - R3
      - NMOS trim switches are off at ss_cold, where the input sits near 0.72 V under 1.08 V.
      - high
-     - Transmission gates whose PMOS half carries each leg; the legs are high-resistance parallel paths,
-       so switch resistance stays out of the gain path.
-     - ``trim`` bench at ss_cold (20 samples): ``transimpedance`` and ``trim_converges``. The rf_array bench
-       at codes 0, 8 and 15 is not built yet.
+     - PMOS switches at the input end of each leg (about 0.66 V source to gate); the legs are
+       high-resistance parallel paths, so switch resistance stays out of the main path.
+     - ``trim`` bench at ss_cold (20 samples): ``transimpedance`` and ``trim_converges``; row
+       ``switch_drift`` of signoff/rf_array.toml (codes 0, 7 and 15 at ss, -40 C, 1.08 V against 27 C,
+       1.2 V, on the extracted array).
    * - R4
      - The replica loop has no dominant pole without the photodiode.
      - high
@@ -48,7 +50,8 @@ this project. Where the run exists but the row is still unmet, the row stands in
      - Bias noise through the PMOS load adds 150 to 200 nA.
      - medium
      - rppd and cap_cmim low-pass (8 MHz) on vbp and vbn.
-     - ``trim`` bench, row ``input_noise``. The datasheet's noise contribution table is not written yet.
+     - ``trim`` bench, row ``input_noise``; doc/noise_contributions.rst (``make noise-table``). The
+       datasheet is not written yet.
    * - R7
      - Offset sigma and DAC step were understated; a DAC current moves ``out`` by I times Zt.
      - medium
@@ -80,3 +83,94 @@ this project. Where the run exists but the row is still unmet, the row stands in
        tester at the trimmed codes, at most 0.3 mV, every corner and sample). A run outside CI on the
        nominal circuit at tt held the case: trimmed through a 10 MOhm, 50 nA tester, the die ended at
        -6.0 mV once the tester was removed. ``tests/test_trim.py`` shows the same on a stand-in.
+
+Margins, crossings and drawing
+------------------------------
+
+Findings of the first full run (D1 to D10) and of the review of the revised plan (D11 to D16). D10, the
+decoder netlister that parses Verilog itself, is not covered yet: it stays as it is until the decoder's
+own bench and flow are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1, D12
+     - At 1.08 V the cascode bias branch starved, M1's drain fell below its saturation voltage and Zt fell
+       0.3 to 0.4 dB from 1.2 V to 1.08 V on one die (63.001 dBOhm at ss_cold).
+     - high
+     - vcas from a cascode copy over a triode copy of M1, fed by a wide, long PMOS near weak inversion
+       whose current follows a copy of the load; the wider load and the centred trim target take the rest.
+       The drift left (0.23 dB at ss_hot) is the load's headroom, vdd minus Vgs1, which no vcas moves.
+     - ``headroom`` bench (supply 1.0 to 1.32 V, row ``drain_margin``, 20 samples); row
+       ``zt_supply_change`` on the trim bench at every corner and crossing.
+   * - D2, D14
+     - Peaking at ff devices with wcs passives, -40 C, 1.32 V: 1.25 to 1.62 dB.
+     - high
+     - At its cause: the faded legs (D13) and the load; the wider load lowers ff peaking by about 0.3 dB.
+       Cf then chosen on the extracted core in one run judging ff peaking and ss bandwidth.
+     - rows ``peaking_crossings`` and ``bandwidth_crossings``, 20 samples, in the same run.
+   * - D3
+     - Bandwidth at ss devices with bcs passives, 85 C, 1.08 V: 1.552 GHz.
+     - high
+     - The cascode bias and the shorter array; 1.75 GHz on the extracted core.
+     - row ``bandwidth_crossings``.
+   * - D4
+     - The gain-trim range was off centre: wcs passives took the code to 0 or 1.
+     - high
+     - Binary legs on one rppd unit, steps 1.8 to 2.4%, unit length set so that tt trims to code 7 and
+       every corner and sample to 2 to 13.
+     - gain codes of the trim bench at every corner and crossing (doc/crossings.rst).
+   * - D5
+     - The crossings were no rows.
+     - medium
+     - The project's own corners and rows at the specification's limits.
+     - ``*_crossings`` rows, every landing.
+   * - D6
+     - Zt 0.00 dB and peaking 0.16 dB from their limits before drawing.
+     - high
+     - Targets held on the extracted core: Zt 63.25 to 63.74 dBOhm, peaking at most 1.14 dB, bandwidth at
+       least 1.75 GHz, at every corner, crossing and sample.
+     - trim bench, every corner and crossing.
+   * - D7
+     - abidi_sizing had one attempt and no make target.
+     - medium
+     - Three attempts and the analysis recorded; the row is out of reach under the sweep's conditions.
+     - ``make sweep``; doc/abidi_sweep.rst; the row stays in the pending list.
+   * - D8
+     - Tests named fixed tool and kit paths.
+     - low
+     - ngspice from PATH, the kit from PDK_ROOT, libngspice beside the ngspice on PATH.
+     - the tests themselves (tests/tools.py).
+   * - D9
+     - The output is unipolar.
+     - low
+     - The README says so; the function bench decides at the mean.
+     - README.
+   * - D11
+     - Drawing the cells deletes the wire loads between them.
+     - high
+     - ``core_wiring`` in postdiode_tia.spice keeps floor-plan loads on in, out, inr and outr.
+     - ``node_capacitance`` bench at tt, schematic against extracted (README).
+   * - D13
+     - The long legs faded at gigahertz, so peaking depended on the code.
+     - medium
+     - Tapped small legs of at most four units, PMOS switches, small compensating caps.
+     - ``rf_array_admittance`` bench; row ``peaking_every_code`` at ff_wcs_cold, 20 samples.
+   * - D15
+     - The sweep could not scale an extracted stage.
+     - medium
+     - The sweep replaces the extracted tia_stages with its scaled schematic.
+     - ``sweep`` bench with the layout key in place; tests/test_sweep.py on an extractor-style netlist.
+   * - D16
+     - The PMOS load is the largest noise source (131 of 229 nA).
+     - medium
+     - Not quieted. A quieter load (attempt 2 of the sweep) raised the supply drift at ss_cold from
+       0.27 to 0.41 dB and ff_cold peaking to 1.52 dB, because its headroom is vdd minus Vgs1. The load
+       was widened instead, for drift and peaking, and its share is 137 nA at tt.
+     - doc/noise_contributions.rst (``make noise-table``, tt at 27 C and 85 C).

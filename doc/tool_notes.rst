@@ -13,3 +13,11 @@ Met while building the benches, besides those of the kit's own notes.
   benches sweep to 2 GHz and integrate to 1.5 GHz.
 - ``wrdata`` writes a complex vector as two columns of the same name; the benches write real and
   imaginary parts as separate vectors.
+- ``.noise`` keeps each device's output spectrum (``onoise_<device>`` and its components) only when the
+  analysis has a points-per-summary argument (``noise v(out,outb) iph dec 40 1e5 2e9 1``); the noise
+  table adds the devices by block.
+- A drawn cell's extraction has the extractor's device names, so a deck that reads a device's
+  operating point by its schematic name fails on the extracted core. The headroom bench reads M1's
+  saturation voltage from a bench copy biased at M1's gate and drain voltages instead.
+- In a configuration of kind analog, a second cell listed with ``layout = ""`` fails the spec check
+  ("has no layout yet"), so the tia_stages block bench biases the stage with its own mirrors.

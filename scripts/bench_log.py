@@ -8,10 +8,12 @@ sys.path.insert(0, str(ROOT))
 CONFIG = "signoff/postdiode_tia.toml"
 
 
-def bench_log(bench, folder, at=None):
+def bench_log(bench, folder, at=None, schematic=False):
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", str(folder)]
     if at:
         command += ["--at", at]
+    if schematic:
+        command.append("--schematic")
     # signoff sim exits non-zero where a row is missed, so the log decides, not the status
     subprocess.run(command, cwd=ROOT)
     logs = list((Path(folder) / "spec" / bench).glob("*/command.log"))

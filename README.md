@@ -38,32 +38,68 @@ decides each bit against the mean of the output waveform, not against zero.
 
 ## Results
 
-All figures are from `signoff run signoff/postdiode_tia.toml` on 2026-12-22, on the schematic (with
-junction areas and estimated wire loads; no layout is extracted yet), trimmed at 27 C and 1.2 V and then
-held at each corner. Rows with samples ran 20 fixed-seed mismatch samples at each of the five corners.
+All figures are from `signoff run` on each configuration in signoff/, on 2026-12-23. tia_stages and
+rf_array are drawn and run as their extracted netlists (capacitance); the other blocks are schematics
+with junction areas, and `core_wiring` holds the estimated metal between blocks. Each die is trimmed at
+27 C and 1.2 V and then held at the corner. Rows with samples ran 20 fixed-seed mismatch samples at each
+corner they name: the five locked corners, and for the crossing rows the four crossings
+(doc/crossings.rst).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.00 to 63.57 dBOhm | ss_cold sample 5, ff_hot sample 14 |
-| Bandwidth with the bond | at least 1.5 GHz | 1.74 GHz | ss_hot sample 18 |
-| Peaking with the bond | at most 1.5 dB | 1.34 dB | ff_cold sample 3 |
-| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 265 nA rms | ff_hot sample 18 |
-| Offset after trim | at most 4 mV | 2.48 mV | ss_cold sample 18 |
-| Offset untrimmed (reported) | none | 9.44 mV | ff_cold sample 17 |
-| Trim converges | 1 | 1 in all 100 samples | |
-| Power at tt, CML load excluded | at most 7 mW | 2.01 mW | tt |
-| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 96.9% | tt |
-| Bit errors | 0 | 0 | every corner |
-| Phase margin, signal loop | at least 45 deg | 58.5 deg | ff_cold |
-| Phase margin, replica loop | at least 45 deg | 61.3 deg | ff_cold |
-| Start-up settling after a 1 us ramp | at most 1000 ns | 437 ns | ss_cold |
-| Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_hot sample 2 |
-| Abidi sizing penalty | at most 0.5 dB | 2.18 dB, unmet | tt |
+| Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.25 to 63.74 dBOhm | ss_cold sample 4, ff_hot sample 20 |
+| Transimpedance, crossings | 63.0 to 64.0 dBOhm | 63.32 to 63.72 dBOhm | ss_bcs_cold sample 9, ff_wcs_cold sample 11 |
+| Bandwidth with the bond | at least 1.5 GHz | 1.78 GHz | ss_hot sample 6 |
+| Bandwidth, crossings | at least 1.5 GHz | 1.75 GHz | ss_bcs_hot sample 6 |
+| Peaking with the bond | at most 1.5 dB | 0.95 dB | tt sample 19 |
+| Peaking, crossings | at most 1.5 dB | 1.13 dB | ff_wcs_cold sample 19 |
+| Peaking at every gain code | at most 1.5 dB | 1.14 dB | ff_wcs_cold sample 1 |
+| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 264 nA rms | ss_hot sample 14 |
+| Offset after trim | at most 4 mV | 2.15 mV | ff_hot sample 4 |
+| Offset untrimmed (reported) | none | 8.63 mV | tt sample 14 |
+| Trim converges | 1 | 1 in all 180 samples | every corner and crossing |
+| Power at tt, CML load excluded | at most 7 mW | 2.14 mW | tt |
+| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 96.0% | tt |
+| Bit errors | 0 | 0 | every corner and crossing |
+| Phase margin, signal loop | at least 45 deg | 58.4 deg | ff_wcs_cold |
+| Phase margin, replica loop | at least 45 deg | 59.0 deg | ff_cold |
+| Start-up settling after a 1 us ramp | at most 1000 ns | 392 ns | ss_cold |
+| Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_hot sample 7 |
+| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 46.5 mV | ff_cold sample 6 |
+| Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.23 dB | ss_hot sample 17 |
+| Abidi sizing penalty | at most 0.5 dB | 2.37 dB, unmet | tt |
+| Open-loop gain of tia_stages (extracted) | at least 13 | 17.5 | ss_cold |
+| rf_array switch drift, codes 0, 7, 15 (extracted) | at most 0.5% | 0.07% | ss_cold |
 | Model bandwidth | within 10% | not built yet | |
 
-Stretch rows: bandwidth 2 GHz is missed in 25 of 100 samples (1.74 GHz at ss_hot), noise 200 nA in 93
-of 100 (198 to 265 nA). Every unmet row and every part not built yet stands in `signoff/pending` with
+The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
+most 1.3 dB, bandwidth at least 1.7 GHz, two gain codes to spare at each end) hold on the extracted core
+at every corner, crossing and sample; the gain code runs from 2 to 13. The stretch rows are missed:
+bandwidth 2 GHz in 62 of 100 samples (1.78 GHz at ss_hot), noise 200 nA in 93 of 100 (199 to 264 nA).
+The Abidi row is out of reach under the sweep's own conditions after three recorded attempts
+(doc/abidi_sweep.rst). Every unmet row and every part not built yet stands in `signoff/pending` with
 its reason; `make check` prints that list.
+
+## Layout
+
+tia_stages and rf_array are drawn by `layout/draw_core.py` from the kit's PCells and pass the kit's DRC
+deck and LVS (signoff/tia_stages.toml and signoff/rf_array.toml, kind analog). The input devices of the
+signal and replica stages share one common-centroid row, dummy A B A A B A dummy, with A a quarter of
+M1 and B a half of the replica's input device; the cascodes and loads sit above it. The array's rppd
+units run in one direction with a dummy at each end, and its PMOS switches sit at the input end.
+
+| Cell | Size | Extracted wiring | On in | On out |
+|---|---|---|---|---|
+| tia_stages | 24.2 um x 18.1 um | 63.0 fF | 7.2 fF | 17.0 fF |
+| rf_array | 31.8 um x 28.8 um | 49.5 fF | 10.9 fF | 7.8 fF |
+
+The metal between the cells is in neither extraction, so `core_wiring` keeps it (6 fF on in, 8 fF on
+out, 3 fF on inr and outr, from the floor plan). The `node_capacitance` bench at tt reads 354.3 fF on in
+and 175.1 fF on out with the cells' schematics, and 371.1 fF and 198.4 fF with them extracted; the rise
+matches the cells' own wiring on those nets. The damping capacitor was set again on the extracted core.
+
+![tia_stages](doc/tia_stages_layout.png)
+![rf_array](doc/rf_array_layout.png)
 
 ## Pins
 
@@ -87,6 +123,10 @@ code in the dark, side first from the sign of the untrimmed offset, then the mag
 converged when it reads closer to the target than both neighbours and within half of the larger adjacent
 step. Any missing, stale or non-finite reading stops the procedure with an error.
 
+The gain target is 1536 Ohm (63.73 dBOhm), not the nominal 1496 Ohm. A trimmed die loses up to about
+0.5 dB at 1.08 V and 85 C, mostly because the load's drain-source voltage (vdd minus Vgs1) shrinks at
+low supply, so the raised target centres every corner in the 63.0 to 64.0 dBOhm window.
+
 Because `outb` sits behind the 59 kOhm low-pass resistor, the tester's input must present at least
 1 GOhm and at most 1 nA of leakage on each output pin. A 10 MOhm input with 50 nA of leakage reads
 `outb` several millivolts low; in a run outside CI at tt, the trim then left 6.0 mV of offset on the die. The simulated
@@ -97,12 +137,17 @@ tester loads the outputs with the specified worst case during trim only.
 Required tools: `signoff`, the project's sign-off command (only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list), ngspice 45 with
 libngspice, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT` and the ORFS platform files
-under `$FLOW_HOME`, and Python 3 with numpy and pytest.
+under `$FLOW_HOME`, KLayout, Magic and netgen (for `signoff`'s DRC, LVS and extraction), and Python 3
+with numpy, pytest, matplotlib, gdstk and klayout.
 
 | Command | What it does |
 |---|---|
 | `make` | maps the trim decoder to kit cells and runs every bench once at tt, nominal devices |
 | `make check` | runs the tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
+| `make layout` | draws tia_stages and rf_array into build/gds (kit PCells through KLayout, gdstk) |
+| `make layout-png` | the pictures of both drawn cells in doc/ |
+| `make sweep` | the input-device size sweep at tt, with its table |
+| `make noise-table` | doc/noise_contributions.rst, the noise of each block at tt, 27 C and 85 C |
 
 `make tables` prints the gm/ID and gate-capacitance tables that the circuit is sized from.
 
@@ -111,10 +156,11 @@ under `$FLOW_HOME`, and Python 3 with numpy and pytest.
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; postdiode_tia.spice only connects them |
+| layout/ | draw_core.py, the floor plan of tia_stages and rf_array |
 | rtl/ | trim_decoder.sv |
 | benches/ | ngspice decks and the command benches (trim, function, sweep), photodiode and bond model |
 | tia/ | trim procedure, ngspice session, measurements |
-| scripts/ | decoder mapping to kit cells, device tables |
+| scripts/ | decoder mapping to kit cells, device tables, layout pictures, sweep and noise tables |
 | signoff/ | configuration, the specification's locked limits, pending list |
-| tests/ | pytest cases; tests/cases holds the project's own test inputs |
-| doc/ | design review, design failures, tool notes |
+| tests/ | pytest cases; tests/cases holds the project's own test inputs, tests/faults the planted faults |
+| doc/ | design review, design failures, crossings, sweep and noise records, tool notes |
