@@ -44,7 +44,10 @@ def snap(value):
 
 def load_kit():
     """Register the kit's PCell library SG13_dev in this interpreter."""
-    klayout_python = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    klayout_python = pathlib.Path(root) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.modules.setdefault("pya", kdb)
     sys.path.insert(0, str(klayout_python))
     sys.path.insert(0, str(klayout_python / "pycell4klayout-api/source/python"))
