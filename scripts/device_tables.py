@@ -13,7 +13,7 @@ import tempfile
 
 import numpy as np
 
-PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 OSDI = PDK / "libs.tech/ngspice/osdi"
 PROBE_HZ = 100e6

@@ -28,7 +28,7 @@ def main():
     parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
     args = parser.parse_args()
-    layer_props = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    layer_props = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     for cell in CELLS:
         gds = pathlib.Path(args.gds) / f"{cell}.gds"
         if not gds.is_file():
