@@ -1,5 +1,6 @@
 """Whole-circuit sessions for the command benches: netlist, corner and trim."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -38,6 +39,51 @@ def compact_models():
     if not models:
         raise SystemExit(f"{path} loads no compact models")
     return [".control"] + [f"pre_osdi {model}" for model in models] + [".endc"]
+
+
+SUFFIXES = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
+
+
+def subcircuit(text, name):
+    """The span of `.subckt name` ... `.ends` in a netlist, or None."""
+    return re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
+def capacitance(field):
+    match = re.fullmatch(r"([0-9.eE+-]+)([fapn]?)", field.strip().lower())
+    if match is None:
+        raise SystemExit(f"capacitance '{field}' not understood")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def with_schematic(cells, name, schematic, wiring_scale=1.0):
+    """The cells file with cell `name` replaced by its schematic subcircuit.
+
+    Where the cells file holds the cell's extraction, its wiring capacitors come along, scaled by
+    wiring_scale: a capacitor between two nets of the schematic stays between them, one to a net
+    that only the extraction has goes to vss. This keeps device names for benches that need them,
+    without losing the wiring that the drawn cell carries.
+    """
+    found = subcircuit(cells, name)
+    if found is None:
+        raise SystemExit(f"no {name} subcircuit in the cells file")
+    header, *body = schematic.rstrip().splitlines()
+    ports = header.split()[2:]
+    nets = set(ports) | {net for line in body if line[:1].upper() == "X" for net in line.split()[1:]}
+    wires = []
+    for line in found.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or line[:1].upper() != "C":
+            continue
+        ends = [net if net in nets else "vss" for net in fields[1:3]]
+        if ends[0] != ends[1]:
+            value = capacitance(fields[3]) * wiring_scale
+            wires.append(f"XWIRE{len(wires)} {ends[0]} {ends[1]} cparasitic c={value:.4e}")
+    ends = [index for index, line in enumerate(body) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise SystemExit(f"the {name} schematic has no single .ends")
+    body[ends[0]:ends[0]] = wires
+    return cells[:found.start()] + "\n".join([header, *body]) + cells[found.end():]
 
 
 def netlist_lines(corner, extra=(), cells=None):

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Trim, then .noise of the whole circuit with each device's share, grouped by block.
 
+The drawn cells run as their schematics with their extracted wiring, so that each device
+keeps its schematic name.
+
 Each figure is one group's integrated output noise (100 kHz to 1.5 GHz) over
 the midband transimpedance, in nA rms; the groups add in power to the total.
 """
@@ -8,10 +11,11 @@ import re
 
 import numpy as np
 
-from frontend import Corner, open_trimmed, report, transimpedance
+from frontend import ROOT, Corner, open_trimmed, report, subcircuit, transimpedance, with_schematic
 from tia import measure
 
 # device name patterns, first match wins
+DRAWN = ("tia_stages", "rf_array")
 GROUPS = (
     ("input_device", r"xstages\.xm1\."),
     ("cascode", r"xstages\.xm2\."),
@@ -40,7 +44,13 @@ def group_of(device):
 
 def main():
     corner = Corner()
-    session, _, _, _ = open_trimmed(corner)
+    cells = open(corner.netlist).read()
+    for name in DRAWN:
+        schematic = subcircuit((ROOT / "circuit" / f"{name}.spice").read_text(), name)
+        cells = with_schematic(cells, name, schematic.group(0))
+    cells_path = corner.folder / "cells_named.spice"
+    cells_path.write_text(cells)
+    session, _, _, _ = open_trimmed(corner, cells=cells_path)
     _, _, zmid = transimpedance(session)
 
     # one point a summary, so that ngspice keeps each device's spectrum

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Input-device size sweep at fixed gm/ID and feedback resistance (Abidi's noise minimum).
 
-The whole signal stage (input device, cascode, load) of the schematic is scaled by finger count,
-so its current density and gm/ID stay fixed while Cg runs from 0.1 to 1 times
-the 250 fF of photodiode and stray. The gain code stays at 7, untrimmed.
+The whole signal stage (input device, cascode, load) of the schematic, with the drawn cell's
+extracted wiring, is scaled by finger count, so its current density and gm/ID stay fixed while
+Cg runs from 0.1 to 1 times the 250 fF of photodiode and stray. The gain code stays at 7, untrimmed.
 """
 import math
 import re
 
-from frontend import ROOT, Corner, input_noise, netlist_lines, report, transimpedance
+from frontend import ROOT, Corner, input_noise, netlist_lines, report, subcircuit, transimpedance, with_schematic
 from tia import measure
 from tia.ngspice import Session
 
@@ -22,12 +22,14 @@ GAIN_CODE = 7
 def scaled_cells(cells, schematic, factor):
     """The cells file with tia_stages replaced by its schematic, the signal stage scaled by `factor`.
 
-    Once tia_stages is drawn, the cells file holds its extraction, whose devices carry
-    the extractor's names and sizes; the sweep scales the schematic instead.
+    Once tia_stages is drawn, the cells file holds its extraction, whose devices carry the
+    extractor's names and sizes; the sweep scales the schematic instead, and the extracted
+    wiring with it.
     """
-    start = schematic.index(".subckt tia_stages")
-    end = schematic.index(".ends", start)
-    body = schematic[start:end]
+    found = subcircuit(schematic, "tia_stages")
+    if found is None:
+        raise SystemExit("no tia_stages subcircuit in the schematic")
+    body = found.group(0)
     for device in SIGNAL_DEVICES:
         pattern = re.compile(rf"^({device}(?!R)\w* .*?\bw=)([0-9.]+)u( .*?\bng=)(\d+)", re.MULTILINE | re.IGNORECASE)
         matches = list(pattern.finditer(body))
@@ -39,11 +41,7 @@ def scaled_cells(cells, schematic, factor):
                 raise SystemExit(f"{device}: {factor} times {match.group(4)} fingers is not whole")
             width = float(match.group(2)) * factor
             body = body[:match.start()] + f"{match.group(1)}{width:.4f}u{match.group(3)}{round(fingers)}" + body[match.end():]
-
-    found = re.search(r"^\.subckt\s+tia_stages\b.*?^\.ends\b[^\n]*", cells, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if found is None:
-        raise SystemExit("no tia_stages subcircuit in the cells file")
-    return cells[:found.start()] + body + ".ends tia_stages" + cells[found.end():]
+    return with_schematic(cells, "tia_stages", body, wiring_scale=factor)
 
 
 def point(corner, cells_path):

@@ -13,25 +13,25 @@ point is an operating point, an AC run and a noise run at tt. The bench always s
 tia_stages, also once the cell is drawn, because an extracted stage has the extractor's device names and
 sizes; the rest of the circuit is the run's own netlist. ``make sweep`` runs it and prints its table.
 
-Results of ``signoff run signoff/postdiode_tia.toml`` on 2026-12-23, the design as it stands (schematic
-of the stage, tt):
+Results of ``make sweep`` on 2026-12-23, the design as it stands (tt; the schematic of the stage with
+the drawn cell's extracted wiring, scaled alike):
 
 =========  ==========  ===============  ===========
 Cg / 250f  noise (nA)  bandwidth (GHz)  power (mW)
 =========  ==========  ===============  ===========
-0.1        278.7       1.73             1.51
-0.2        230.5       2.11             2.14
-0.3        204.0       2.15             2.77
-0.4        186.2       2.06             3.41
-0.5        172.9       1.90             4.04
-0.6        162.3       1.70             4.67
-0.7        153.5       1.49             5.31
-0.8        146.0       1.30             5.94
-0.9        139.5       1.13             6.58
-1.0        133.7       1.00             7.21
+0.1        281.2       1.69             1.51
+0.2        234.8       2.02             2.14
+0.3        208.3       2.03             2.77
+0.4        190.0       1.94             3.41
+0.5        176.2       1.79             4.04
+0.6        165.1       1.62             4.67
+0.7        155.9       1.43             5.31
+0.8        148.1       1.25             5.94
+0.9        141.3       1.10             6.58
+1.0        135.4       0.96             7.21
 =========  ==========  ===============  ===========
 
-The chosen size (0.2) sits 2.37 dB (10 log10 of the noise ratio) above the sweep's minimum, which lies
+The chosen size (0.2) sits 2.39 dB (10 log10 of the noise ratio) above the sweep's minimum, which lies
 at the top of the sweep, against the specification's 0.5 dB. The row is unmet and stays in the pending
 list.
 
@@ -44,12 +44,12 @@ referred to the input, goes as 4kT gamma omega^2 (Cs + Cg)^2 / gm. The load and 
 M1, and their noise reaches the input through 1/gm1^2, so it has the same form. With gm in proportion to
 Cg, the size-dependent part goes as (Cs + Cg)^2 / Cg, whose minimum is at Cg = Cs: the top of the sweep,
 and beyond it once the stray of the array and wiring is counted. The bandwidth falls at the large sizes
-too (about 1.1 GHz at 250 fF), which trims the integrated noise further there.
+too (about 1.0 GHz at 250 fF), which trims the integrated noise further there.
 
 From 50 fF to 250 fF the size-dependent power falls by (300^2 / 50) / (500^2 / 250), a factor of 1.8.
 For the penalty to stay under 0.5 dB (a power ratio of 1.122), that part must be at most about a third of
 the fixed noise (feedback array, replica, bias, switches) at 50 fF. The noise contribution table
-(doc/noise_contributions.rst) puts M1, load and cascode together at about 1.3 times the fixed part, so
+(doc/noise_contributions.rst) puts M1, load and cascode together at about 1.4 times the fixed part, so
 the row needs the size-dependent noise power cut by a factor of about four at the same 50 fF. A quieter
 load is bounded by its headroom (vdd minus Vgs1, 0.35 V at ss_cold), and more current in M1 at the same
 width moves it toward triode at 1.08 V, so no change within the other rows comes near that.

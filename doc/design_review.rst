@@ -172,5 +172,5 @@ own bench and flow are built.
      - medium
      - Not quieted. A quieter load (attempt 2 of the sweep) raised the supply drift at ss_cold from
        0.27 to 0.41 dB and ff_cold peaking to 1.52 dB, because its headroom is vdd minus Vgs1. The load
-       was widened instead, for drift and peaking, and its share is 137 nA at tt.
+       was widened instead, for drift and peaking, and its share is 143 nA at tt.
      - doc/noise_contributions.rst (``make noise-table``, tt at 27 C and 85 C).

@@ -63,3 +63,28 @@ def test_schematic_without_the_input_device_fails():
     broken = re.sub(r"^XM1[AB] .*\n", "", SCHEMATIC, flags=re.MULTILINE)
     with pytest.raises(SystemExit, match="XM1 "):
         scaled_cells(EXTRACTED, broken, 1.0)
+
+
+def wires(text):
+    found = re.findall(r"^XWIRE\d+ (\S+) (\S+) cparasitic c=(\S+)$", stage(text), re.MULTILINE)
+    return [(first, second, float(value)) for first, second, value in found]
+
+
+def test_extracted_wiring_is_kept_and_scaled_with_the_stage():
+    assert wires(scaled_cells(EXTRACTED, SCHEMATIC, 2.5)) == [
+        ("in", "vss", pytest.approx(7.75e-15)),
+        ("out", "vss", pytest.approx(10.5e-15)),
+        ("d1", "vss", pytest.approx(4.25e-15)),
+        ("d1", "vss", pytest.approx(1.5e-15)),
+        ("in", "out", pytest.approx(5e-15)),
+    ]
+    assert wires(scaled_cells(EXTRACTED, SCHEMATIC, 0.5))[0] == ("in", "vss", pytest.approx(1.55e-15))
+
+
+def test_a_schematic_cells_file_gains_no_wiring():
+    assert wires(scaled_cells(SCHEMATIC, SCHEMATIC, 2.5)) == []
+
+
+def test_garbled_wiring_fails():
+    with pytest.raises(SystemExit, match="not understood"):
+        scaled_cells(EXTRACTED.replace("C0 in vss 3.1f", "C0 in vss 3.1xyz"), SCHEMATIC, 1.0)

@@ -8,6 +8,8 @@ X4 d1r inr vss vss sg13_lv_nmos ad=0.5p pd=2.9u as=0.5p ps=2.9u w=2.12u l=0.13u
 C0 in vss 3.1f
 C1 out vss 4.2f
 C2 d1 vss 1.7f
+C3 d1 a_12_34# 0.6f
+C4 in out 2e-15
 .ends
 .subckt rf_array out in gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 vdd vss
 X0 out in vss rppd w=0.5u l=19.2u

@@ -67,7 +67,7 @@ corner they name: the five locked corners, and for the crossing rows the four cr
 | Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_hot sample 7 |
 | M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 46.5 mV | ff_cold sample 6 |
 | Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.23 dB | ss_hot sample 17 |
-| Abidi sizing penalty | at most 0.5 dB | 2.37 dB, unmet | tt |
+| Abidi sizing penalty | at most 0.5 dB | 2.39 dB, unmet | tt |
 | Open-loop gain of tia_stages (extracted) | at least 13 | 17.5 | ss_cold |
 | rf_array switch drift, codes 0, 7, 15 (extracted) | at most 0.5% | 0.07% | ss_cold |
 | Model bandwidth | within 10% | not built yet | |
