@@ -174,3 +174,33 @@ own bench and flow are built.
        0.27 to 0.41 dB and ff_cold peaking to 1.52 dB, because its headroom is vdd minus Vgs1. The load
        was widened instead, for drift and peaking, and its share is 143 nA at tt.
      - doc/noise_contributions.rst (``make noise-table``, tt at 27 C and 85 C).
+
+Review of the revised design
+----------------------------
+
+One reviewer with no part in the changes read the new cascode bias, the wider load, the new feedback
+array, the raised trim target and the reduced wire loads, and worked cases in simulation: the feed's
+headroom at 1.0 and 1.08 V, en toggled at ss_bcs_cold and ff_cold (no second operating point), the
+code law at every process and passives corner (monotonic, steps 1.74 to 2.44%), switch drift with the
+input at its real level (at most 0.35%), the offset-DAC step on both sides, the gain codes left at each
+end (two, with none to give) and doubled wire loads on the extracted core (margins held). One fault was
+shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - Benches that swap a drawn cell back to its schematic (the sweep, the noise table) lost the cell's
+       wiring: at tt the schematic cells read 2.254 GHz and 229.0 nA against 2.030 GHz and 233.7 nA
+       extracted.
+     - low
+     - The swap keeps the extracted cell's wiring capacitors (scaled with the stage in the sweep); the
+       noise table now totals 234.8 nA at tt against the extracted trim bench's 233.7 nA.
+     - tests/test_sweep.py (wiring kept and scaled, none added to a schematic, garbled values fail);
+       ``make noise-table``, ``make sweep``.
