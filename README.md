@@ -38,7 +38,8 @@ decides each bit against the mean of the output waveform, not against zero.
 
 ## Results
 
-All figures are from `signoff run` on each configuration in signoff/, on 2026-12-23. tia_stages and
+All figures are from the `signoff run` of each configuration in signoff/ that `.ci/run` made in a fresh
+clone on 2026-12-23 (about 12 minutes on 8 cores). tia_stages and
 rf_array are drawn and run as their extracted netlists (capacitance); the other blocks are schematics
 with junction areas, and `core_wiring` holds the estimated metal between blocks. Each die is trimmed at
 27 C and 1.2 V and then held at the corner. Rows with samples ran 20 fixed-seed mismatch samples at each
