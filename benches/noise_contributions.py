@@ -14,8 +14,9 @@ import numpy as np
 from frontend import ROOT, Corner, open_trimmed, report, subcircuit, transimpedance, with_schematic
 from tia import measure
 
-# device name patterns, first match wins
 DRAWN = ("tia_stages", "rf_array")
+
+# device name patterns, first match wins
 GROUPS = (
     ("input_device", r"xstages\.xm1\."),
     ("cascode", r"xstages\.xm2\."),

@@ -19,6 +19,11 @@ SIGNAL_DEVICES = ("XM1", "XM2", "XM3")
 GAIN_CODE = 7
 
 
+def tag(share):
+    """The figure-name suffix of a sweep point: 020 for 0.2."""
+    return f"{round(share * 100):03d}"
+
+
 def scaled_cells(cells, schematic, factor):
     """The cells file with tia_stages replaced by its schematic, the signal stage scaled by `factor`.
 
@@ -70,10 +75,9 @@ def main():
         cells_path = corner.folder / f"cells_{share:.1f}.spice"
         cells_path.write_text(scaled_cells(cells, schematic, factor))
         noise, bandwidth, power = point(corner, cells_path)
-        tag = f"{round(share * 100):03d}"
-        report(f"noise_na_{tag}", noise * 1e9)
-        report(f"bw_ghz_{tag}", bandwidth / 1e9)
-        report(f"power_mw_{tag}", power * 1e3)
+        report(f"noise_na_{tag(share)}", noise * 1e9)
+        report(f"bw_ghz_{tag(share)}", bandwidth / 1e9)
+        report(f"power_mw_{tag(share)}", power * 1e3)
         noises[share] = noise
     chosen = noises[round(CHOSEN_GATE / SOURCE_CAPACITANCE, 1)]
     best_share = min(noises, key=noises.get)

@@ -5,15 +5,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 CONFIG = "signoff/postdiode_tia.toml"
 
 
-def bench_log(bench, folder, at=None, schematic=False):
+def bench_log(bench, folder, at=None):
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", str(folder)]
     if at:
         command += ["--at", at]
-    if schematic:
-        command.append("--schematic")
     # signoff sim exits non-zero where a row is missed, so the log decides, not the status
     subprocess.run(command, cwd=ROOT)
     logs = list((Path(folder) / "spec" / bench).glob("*/command.log"))

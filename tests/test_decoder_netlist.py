@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from tools import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "scripts" / "decoder_netlist.py"
@@ -45,15 +47,8 @@ CODES = [
 ]
 
 
-def pdk_root():
-    value = os.environ.get("PDK_ROOT")
-    if not value:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(value)
-
-
 def kit_cells():
-    return decoder_netlist.read_kit_cells(pdk_root() / decoder_netlist.KIT_CELLS)
+    return decoder_netlist.read_kit_cells(kit().parent / decoder_netlist.KIT_CELLS)
 
 
 def expected_outputs(gain, offset, en):
@@ -77,11 +72,11 @@ def input_levels(gain, offset, en):
 
 
 def write_deck(folder, netlist, codes):
-    kit = pdk_root() / "ihp-sg13g2"
+    kit_folder = kit()
     lines = [
         "* trim decoder logic levels",
-        f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
-        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".lib {kit_folder}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt",
+        f".include {kit_folder}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".include {netlist}",
         ".temp 27",
         f"Vvdd vdd 0 {VDD}",
@@ -98,7 +93,7 @@ def write_deck(folder, netlist, codes):
     lines.append(f"Xdut {' '.join(INPUTS + OUTPUTS)} vdd vss trim_decoder")
 
     # The kit's MOS models are OSDI devices
-    osdi = kit / "libs.tech/ngspice/osdi"
+    osdi = kit_folder / "libs.tech/ngspice/osdi"
     lines += [
         ".control",
         f"pre_osdi {osdi}/psp103.osdi",

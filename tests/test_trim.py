@@ -18,9 +18,9 @@ LOOP = 400 / 401
 CONDUCTANCE_STEP = 14.4e-6
 OFFSET_CURRENT_STEP = 2e-6
 
-
 # the design value that the fake code laws are built around
 FAKE_TARGET = 1496.0
+
 
 def fake_zt(gain_code):
     return LOOP / (CONDUCTANCE_STEP * (55.6 - gain_code))
@@ -90,7 +90,7 @@ def closest(values, target):
 def test_gain_finds_the_known_code():
     result = trim(FakeTester(), target_ohm=FAKE_TARGET)
     assert result.gain_code == 9
-    assert result.gain_code == closest([measured_zt(fake_zt, c) for c in range(16)], 1496.0)
+    assert result.gain_code == closest([measured_zt(fake_zt, c) for c in range(16)], FAKE_TARGET)
     assert result.zt_ohm == pytest.approx(fake_zt(9), rel=1e-9)
     assert result.gain_converged and result.converged
 
@@ -251,7 +251,7 @@ def test_simulated_chain_finds_the_known_codes(standin, replica_reference, expec
         low = standin_differential(code, 0, 5e-6, 1e9, 1e-9, replica_reference)
         return (high - low) / 20e-6
 
-    assert result.gain_code == 9 == closest([zt(code) for code in range(16)], 1496.0)
+    assert result.gain_code == 9 == closest([zt(code) for code in range(16)], FAKE_TARGET)
     assert result.zt_ohm == pytest.approx(zt(9), rel=1e-6)
     side = expected_offset_code & 8
     dark = [standin_differential(9, side | m, 0.0, 1e9, 1e-9, replica_reference)
