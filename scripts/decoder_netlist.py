@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Synthesise the trim decoder with Yosys and write it as a SPICE subcircuit of kit cells.
 
-The mapped Verilog is read by pin name and each instance is written in the pin order of the
-kit's own .subckt line, with VDD and VSS tied to the subcircuit supplies. Assign statements
-become buffer cells, and constants become tie cells.
+Yosys's JSON netlist gives each cell's pins by name; each instance is written in the pin order
+of the kit's own .subckt line, with VDD and VSS tied to the subcircuit supplies. An output that
+shares its net with another port gets a buffer cell, and a constant gets a tie cell.
 """
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -28,6 +29,7 @@ PORTS = (
 SUPPLIES = ("vdd", "vss")
 KIT_SUPPLIES = ("VDD", "VSS")
 RESERVED_NETS = {"0", "gnd"}
+DIRECTIONS = ("input", "output")
 
 BUFFER = ("sg13g2_buf_1", "A", "X")
 TIE = {0: ("sg13g2_tielo", "L_LO"), 1: ("sg13g2_tiehi", "L_HI")}
@@ -67,253 +69,168 @@ def read_kit_cells(path):
     return cells
 
 
-# Mapped Verilog reader
+# Yosys JSON reader
 
-TOKEN = re.compile(
-    r"\s+"
-    r"|(?P<escaped>\\\S+)"
-    r"|(?P<constant>\d+'[bBhHdDoO][0-9a-fA-FxXzZ_]+)"
-    r"|(?P<integer>\d+)"
-    r"|(?P<name>[A-Za-z_][A-Za-z0-9_$]*)"
-    r"|(?P<symbol>[()\[\]{}:;,.=])"
-)
-KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign"}
+class Port:
+    def __init__(self, name, direction, bits):
+        self.name = name
+        self.direction = direction
+        self.bits = bits  # (index or None, bit), left to right as declared
 
 
-class Token:
-    def __init__(self, kind, text, line):
+class Cell:
+    def __init__(self, name, hidden, kind, directions, connections):
+        self.name = name
+        self.hidden = hidden
         self.kind = kind
-        self.text = text
-        self.line = line
-
-
-def tokenize(text, source):
-    text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
-    text = re.sub(r"\(\*.*?\*\)", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
-    text = re.sub(r"//[^\n]*", "", text)
-
-    tokens = []
-    position = 0
-    line = 1
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None:
-            raise NetlistError(f"{source}:{line}: cannot parse {text[position:position + 20]!r}")
-        if match.lastgroup:
-            tokens.append(Token(match.lastgroup, match.group(0), line))
-        line += match.group(0).count("\n")
-        position = match.end()
-    return tokens
+        self.directions = directions
+        self.connections = connections  # pin -> list of bits
 
 
 class Module:
     def __init__(self, name):
         self.name = name
-        self.header = []
-        self.directions = {}
-        self.ranges = {}
-        self.order = []
-        self.assigns = []
-        self.instances = []
+        self.ports = []
+        self.cells = []
+        self.netnames = []  # (name, hidden, bits)
 
 
-class Parser:
-    def __init__(self, tokens, source):
-        self.tokens = tokens
-        self.source = source
-        self.position = 0
-
-    def error(self, message, token=None):
-        token = token or self.peek()
-        line = token.line if token else "end"
-        raise NetlistError(f"{self.source}:{line}: {message}")
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def take(self, text=None, kind=None):
-        token = self.peek()
-        if token is None:
-            self.error("unexpected end of file")
-        if text is not None and token.text != text:
-            self.error(f"expected {text!r}, found {token.text!r}", token)
-        if kind is not None and token.kind != kind:
-            self.error(f"expected a {kind}, found {token.text!r}", token)
-        self.position += 1
-        return token
-
-    def identifier(self):
-        token = self.take()
-        if token.kind == "escaped":
-            return token.text[1:]
-        if token.kind == "name" and token.text not in KEYWORDS:
-            return token.text
-        self.error(f"expected a name, found {token.text!r}", token)
-
-    def integer(self):
-        return int(self.take(kind="integer").text)
-
-    def module(self):
-        self.take("module")
-        module = Module(self.identifier())
-        self.take("(")
-        if self.peek() and self.peek().text != ")":
-            module.header.append(self.identifier())
-            while self.peek() and self.peek().text == ",":
-                self.take(",")
-                module.header.append(self.identifier())
-        self.take(")")
-        self.take(";")
-
-        while True:
-            token = self.peek()
-            if token is None:
-                self.error("missing endmodule")
-            if token.text == "endmodule":
-                self.take()
-                break
-            if token.text in ("input", "output", "wire"):
-                self.declaration(module)
-            elif token.text == "assign":
-                self.assign(module)
-            elif token.kind in ("name", "escaped") and token.text not in KEYWORDS:
-                self.instance(module)
-            else:
-                self.error(f"unsupported statement starting with {token.text!r}", token)
-
-        if self.peek() is not None:
-            self.error("more than one module")
-        return module
-
-    def declaration(self, module):
-        kind = self.take().text
-        bits = None
-        if self.peek() and self.peek().text == "[":
-            self.take("[")
-            msb = self.integer()
-            self.take(":")
-            lsb = self.integer()
-            self.take("]")
-            bits = (msb, lsb)
-        while True:
-            token = self.peek()
-            name = self.identifier()
-            if name in module.ranges and module.ranges[name] != bits:
-                self.error(f"{name} declared with two widths", token)
-            if name not in module.ranges:
-                module.order.append(name)
-            module.ranges[name] = bits
-            if kind != "wire":
-                if name in module.directions:
-                    self.error(f"{name} declared as a port twice", token)
-                module.directions[name] = kind
-            if self.peek() and self.peek().text == ",":
-                self.take(",")
-                continue
-            self.take(";")
-            return
-
-    def assign(self, module):
-        self.take("assign")
-        while True:
-            line = self.peek().line
-            target = self.expression()
-            self.take("=")
-            module.assigns.append((target, self.expression(), line))
-            if self.peek() and self.peek().text == ",":
-                self.take(",")
-                continue
-            self.take(";")
-            return
-
-    def instance(self, module):
-        cell_token = self.peek()
-        cell = self.identifier()
-        name_token = self.peek()
-        name = self.identifier()
-        if any(instance[1] == name for instance in module.instances):
-            self.error(f"instance {name} defined twice", name_token)
-        self.take("(")
-        pins = []
-        if self.peek() and self.peek().text != ")":
-            while True:
-                if self.peek().text != ".":
-                    self.error(f"instance {name}: connections must be by pin name")
-                self.take(".")
-                pin_token = self.peek()
-                pin = self.identifier()
-                self.take("(")
-                expression = None
-                if self.peek() and self.peek().text != ")":
-                    expression = self.expression()
-                self.take(")")
-                pins.append((pin, expression, pin_token.line))
-                if self.peek() and self.peek().text == ",":
-                    self.take(",")
-                    continue
-                break
-        self.take(")")
-        self.take(";")
-        module.instances.append((cell, name, pins, cell_token.line))
-
-    def expression(self):
-        token = self.peek()
-        if token is None:
-            self.error("unexpected end of file")
-        if token.text == "{":
-            self.take("{")
-            parts = [self.expression()]
-            while self.peek() and self.peek().text == ",":
-                self.take(",")
-                parts.append(self.expression())
-            self.take("}")
-            return ("concat", parts)
-        if token.kind == "constant":
-            self.take()
-            return ("constant", constant_bits(token.text, self.source, token.line))
-        name = self.identifier()
-        if self.peek() and self.peek().text == "[":
-            self.take("[")
-            msb = self.integer()
-            lsb = msb
-            if self.peek() and self.peek().text == ":":
-                self.take(":")
-                lsb = self.integer()
-            self.take("]")
-            return ("select", name, msb, lsb, token.line)
-        return ("net", name, token.line)
+def unique_keys(pairs):
+    """JSON object hook that refuses a key given twice."""
+    result = {}
+    for key, value in pairs:
+        if key in result:
+            raise NetlistError(f"{key!r} given twice in one object")
+        result[key] = value
+    return result
 
 
-def constant_bits(text, source, line):
-    width, value = text.split("'")
-    width = int(width)
-    base = {"b": 2, "o": 8, "d": 10, "h": 16}[value[0].lower()]
-    digits = value[1:].replace("_", "")
-    if re.search(r"[xXzZ]", digits):
-        raise NetlistError(f"{source}:{line}: undefined constant {text}")
-    try:
-        number = int(digits, base)
-    except ValueError as error:
-        raise NetlistError(f"{source}:{line}: bad constant {text}") from error
-    if width < 1 or number >= 1 << width:
-        raise NetlistError(f"{source}:{line}: constant {text} does not fit its width")
-    return [(number >> index) & 1 for index in reversed(range(width))]
+def flag(value):
+    """Yosys attribute or hide_name as a truth value."""
+    if isinstance(value, bool):
+        return value
+    if isinstance(value, int):
+        return value != 0
+    if isinstance(value, str) and value and set(value) <= {"0", "1"}:
+        return int(value, 2) != 0
+    return None
+
+
+def bit_of(value, where):
+    """A bit of a Yosys signal: a net number, or 0 or 1 for a constant."""
+    if isinstance(value, int) and not isinstance(value, bool) and value >= 0:
+        return ("net", value)
+    if value in ("0", "1"):
+        return ("constant", int(value))
+    if value in ("x", "z"):
+        raise NetlistError(f"{where}: undefined constant {value!r}")
+    raise NetlistError(f"{where}: bad bit {value!r}")
+
+
+def field(record, key, kind, where, default=None):
+    if key not in record:
+        if default is not None:
+            return default
+        raise NetlistError(f"{where}: no {key!r}")
+    value = record[key]
+    if not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
+        raise NetlistError(f"{where}: {key!r} is not a {kind.__name__}")
+    return value
 
 
 def parse_mapped(text, source):
-    tokens = tokenize(text, source)
-    if not tokens:
+    """The one module of a Yosys JSON netlist that is not a cell declaration."""
+    if not text.strip():
         raise NetlistError(f"{source}: empty netlist")
-    return Parser(tokens, source).module()
+    try:
+        design = json.loads(text, object_pairs_hook=unique_keys)
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{source}: not valid JSON: {error}") from error
+    except NetlistError as error:
+        raise NetlistError(f"{source}: {error}") from error
+    if not isinstance(design, dict):
+        raise NetlistError(f"{source}: not a Yosys netlist")
+    modules = field(design, "modules", dict, source)
+
+    tops = []
+    for name, record in modules.items():
+        if not isinstance(record, dict):
+            raise NetlistError(f"{source}: module {name} is not an object")
+        attributes = field(record, "attributes", dict, f"{source}: module {name}", {})
+        if "blackbox" in attributes and flag(attributes["blackbox"]) is None:
+            raise NetlistError(f"{source}: module {name}: bad blackbox attribute")
+        if not flag(attributes.get("blackbox", 0)):
+            tops.append(name)
+    if not tops:
+        raise NetlistError(f"{source}: no module")
+    if len(tops) > 1:
+        raise NetlistError(f"{source}: more than one module: {', '.join(tops)}")
+    return read_module(tops[0], modules[tops[0]], source)
+
+
+def read_module(name, record, source):
+    module = Module(name)
+    where = f"{source}: module {name}"
+
+    for port_name, port in field(record, "ports", dict, where).items():
+        place = f"{where}: port {port_name}"
+        if not isinstance(port, dict):
+            raise NetlistError(f"{place} is not an object")
+        direction = field(port, "direction", str, place)
+        if direction not in DIRECTIONS:
+            raise NetlistError(f"{place}: unsupported direction {direction!r}")
+        bits = [bit_of(bit, place) for bit in field(port, "bits", list, place)]
+        if not bits:
+            raise NetlistError(f"{place} has no bits")
+        offset = field(port, "offset", int, place, 0)
+        upto = flag(port.get("upto", 0))
+        if upto is None:
+            raise NetlistError(f"{place}: bad upto")
+        width = len(bits)
+        if width == 1 and offset == 0:
+            indices = [None]
+        elif upto:
+            indices = [offset + width - 1 - position for position in range(width)]
+        else:
+            indices = [offset + position for position in range(width)]
+        # Yosys lists bits from the right; ports are written left to right
+        module.ports.append(Port(port_name, direction, list(zip(indices, bits))[::-1]))
+
+    for cell_name, cell in field(record, "cells", dict, where, {}).items():
+        place = f"{where}: cell {cell_name}"
+        if not isinstance(cell, dict):
+            raise NetlistError(f"{place} is not an object")
+        hidden = flag(cell.get("hide_name", 0))
+        if hidden is None:
+            raise NetlistError(f"{place}: bad hide_name")
+        kind = field(cell, "type", str, place)
+        directions = field(cell, "port_directions", dict, place)
+        connections = {}
+        if not isinstance(cell.get("connections"), dict):
+            raise NetlistError(f"{place}: connections must map pin names to bits")
+        for pin, bits in cell["connections"].items():
+            if not isinstance(bits, list):
+                raise NetlistError(f"{place}: pin {pin} is not a list of bits")
+            connections[pin] = [bit_of(bit, f"{place}: pin {pin}") for bit in bits]
+        module.cells.append(Cell(cell_name, hidden, kind, directions, connections))
+
+    for net_name, net in field(record, "netnames", dict, where, {}).items():
+        place = f"{where}: net {net_name}"
+        if not isinstance(net, dict):
+            raise NetlistError(f"{place} is not an object")
+        hidden = flag(net.get("hide_name", 0))
+        if hidden is None:
+            raise NetlistError(f"{place}: bad hide_name")
+        # Undefined bits of a name are left out; on a pin or port they fail above
+        bits = [
+            ("undefined", bit) if bit in ("x", "z") else bit_of(bit, place)
+            for bit in field(net, "bits", list, place)
+        ]
+        module.netnames.append((net_name, hidden, bits))
+    return module
 
 
 # SPICE writer
-
-def bus_bits(bits):
-    msb, lsb = bits
-    step = -1 if msb >= lsb else 1
-    return list(range(msb, lsb + step, step))
-
 
 def spice_name(name, index=None):
     plain = re.sub(r"[^A-Za-z0-9_]", "_", re.sub(r"[\[\]]", "", name))
@@ -336,6 +253,20 @@ class Names:
         return candidate
 
 
+def numbered(count, names, avoid=(), prefix=""):
+    """Names _0_, _1_, ... for objects that Yosys left unnamed, clear of names in use or in avoid."""
+    width = len(str(max(count - 1, 0)))
+    avoid = {name.lower() for name in avoid}
+    result = []
+    number = 0
+    while len(result) < count:
+        name = f"{prefix}_{number:0{width}d}_"
+        if name.lower() not in names.taken and name.lower() not in avoid:
+            result.append(names.add(name))
+        number += 1
+    return result
+
+
 def write_spice(module, cells, header, ports=None):
     """SPICE text of one mapped module; ports is the subcircuit pin order without supplies."""
     source = f"module {module.name}"
@@ -343,21 +274,10 @@ def write_spice(module, cells, header, ports=None):
         if cell not in cells:
             raise NetlistError(f"the kit has no {cell} cell")
 
-    for name in module.header:
-        if name not in module.directions:
-            raise NetlistError(f"{source}: port {name} has no input or output declaration")
-    for name in module.directions:
-        if name not in module.header:
-            raise NetlistError(f"{source}: {name} is declared as a port but not listed as one")
-
-    def bits_of(name):
-        bits = module.ranges[name]
-        return [(name, None)] if bits is None else [(name, index) for index in bus_bits(bits)]
-
     port_names = {}
-    for name in module.header:
-        for bit in bits_of(name):
-            port_names[bit] = spice_name(*bit)
+    for port in module.ports:
+        for index, _ in port.bits:
+            port_names[(port.name, index)] = spice_name(port.name, index)
     lowered = [name.lower() for name in port_names.values()]
     for name in port_names.values():
         if lowered.count(name.lower()) > 1:
@@ -372,39 +292,101 @@ def write_spice(module, cells, header, ports=None):
         extra = sorted(set(lowered) - set(port.lower() for port in ports))
         raise NetlistError(f"{source}: ports differ from the subcircuit, missing {missing}, extra {extra}")
 
-    nets = Names(list(port_names.values()) + list(SUPPLIES))
-    net_names = dict(port_names)
-    for name in module.order:
-        for bit in bits_of(name):
-            if bit not in net_names:
-                net_names[bit] = nets.add(spice_name(*bit))
+    # Drivers of each net: input ports and cell outputs
+    drivers = {}
 
-    def resolve(expression):
-        kind = expression[0]
-        if kind == "concat":
-            return [bit for part in expression[1] for bit in resolve(part)]
-        if kind == "constant":
-            return [("constant", value) for value in expression[1]]
-        name, line = expression[1], expression[-1]
-        if name not in module.ranges:
-            raise NetlistError(f"{source}:{line}: undeclared net {name}")
-        if kind == "net":
-            return [("net", bit) for bit in bits_of(name)]
-        bits = module.ranges[name]
-        if bits is None:
-            raise NetlistError(f"{source}:{line}: bit select on scalar {name}")
-        allowed = bus_bits(bits)
-        msb, lsb = expression[2], expression[3]
-        if msb not in allowed or lsb not in allowed:
-            raise NetlistError(f"{source}:{line}: {name}[{msb}:{lsb}] is out of range")
-        selected = bus_bits((msb, lsb))
-        if (len(selected) > 1) and ((msb > lsb) != (bits[0] > bits[1])):
-            raise NetlistError(f"{source}:{line}: {name}[{msb}:{lsb}] is reversed")
-        return [("net", (name, index)) for index in selected]
+    def drive(bit, driver):
+        if bit in drivers:
+            raise NetlistError(f"{source}: net {bit} is driven twice, by {drivers[bit]} and {driver}")
+        drivers[bit] = driver
+
+    for port in module.ports:
+        if port.direction != "input":
+            continue
+        for index, (kind, value) in port.bits:
+            if kind == "constant":
+                raise NetlistError(f"{source}: input {port_names[(port.name, index)]} is a constant")
+            drive(value, f"input {port_names[(port.name, index)]}")
+
+    for cell in module.cells:
+        if cell.kind not in cells:
+            raise NetlistError(f"{source}: cell {cell.name}: unknown cell {cell.kind}")
+        kit_pins = cells[cell.kind]
+        for pin, bits in cell.connections.items():
+            if pin in KIT_SUPPLIES:
+                raise NetlistError(f"{source}: {cell.name}.{pin}: supply pins are tied by the writer")
+            if pin not in kit_pins:
+                raise NetlistError(f"{source}: cell {cell.kind} has no pin {pin}")
+            if not bits:
+                raise NetlistError(f"{source}: {cell.name}.{pin} is not connected")
+            if len(bits) != 1:
+                raise NetlistError(f"{source}: {cell.name}.{pin} is connected to {len(bits)} bits")
+            direction = cell.directions.get(pin)
+            if direction not in DIRECTIONS:
+                raise NetlistError(f"{source}: {cell.name}.{pin} has no input or output direction")
+            kind, value = bits[0]
+            if direction == "output":
+                if kind == "constant":
+                    raise NetlistError(f"{source}: {cell.name}.{pin} drives a constant")
+                drive(value, f"{cell.name}.{pin}")
+        missing = [pin for pin in kit_pins if pin not in KIT_SUPPLIES and pin not in cell.connections]
+        if missing:
+            raise NetlistError(f"{source}: {cell.name} ({cell.kind}) has no connection on {', '.join(missing)}")
+
+    # Net names: ports first, then the netlist's own names, public before hidden
+    net_names = {}
+    copies = []
+    for port in module.ports:
+        for index, (kind, value) in port.bits:
+            name = port_names[(port.name, index)]
+            if kind == "constant":
+                copies.append((name, kind, value))
+            elif value in net_names:
+                copies.append((name, kind, value))
+            else:
+                if port.direction == "output" and value not in drivers:
+                    raise NetlistError(f"{source}: output {name} is not driven")
+                net_names[value] = name
+
+    nets = Names(list(port_names.values()) + list(SUPPLIES))
+    known = {}
+    for hidden in (False, True):
+        for name, net_hidden, bits in module.netnames:
+            if net_hidden != hidden:
+                continue
+            for position, (kind, value) in enumerate(bits):
+                if kind == "net" and value not in known:
+                    known[value] = (name, position if len(bits) > 1 else None, hidden)
+
+    unnamed = []
+    for cell in module.cells:
+        for bits in cell.connections.values():
+            kind, value = bits[0]
+            if kind != "net" or value in net_names:
+                continue
+            if value not in drivers:
+                raise NetlistError(f"{source}: {cell.name} reads net {value}, which nothing drives")
+            if value not in known:
+                raise NetlistError(f"{source}: net {value} is on no named net")
+            name, position, hidden = known[value]
+            if hidden:
+                unnamed.append(value)
+                net_names[value] = None
+            else:
+                net_names[value] = nets.add(spice_name(name, position))
+    public = [spice_name(name) for name, hidden, _ in module.netnames if not hidden]
+    for value, name in zip(unnamed, numbered(len(unnamed), nets, public)):
+        net_names[value] = name
 
     instances = Names()
+    cell_names = {}
+    for cell in module.cells:
+        if not cell.hidden:
+            cell_names[cell.name] = instances.add("X" + spice_name(cell.name))
+    hidden_cells = [cell for cell in module.cells if cell.hidden]
+    for cell, name in zip(hidden_cells, numbered(len(hidden_cells), instances, prefix="X")):
+        cell_names[cell.name] = name
     lines = []
-    referenced = set()
 
     def connect(kit_pins, nets_by_pin):
         return " ".join(
@@ -417,65 +399,27 @@ def write_spice(module, cells, header, ports=None):
         instance = instances.add(f"Xtie_{net}")
         lines.append(f"{instance} {connect(cells[cell], {pin: net})} {cell}")
 
-    for cell, name, pins, line in module.instances:
-        if cell not in cells:
-            raise NetlistError(f"{source}:{line}: unknown cell {cell}")
-        kit_pins = cells[cell]
+    for cell in module.cells:
         nets_by_pin = {}
-        for pin, expression, pin_line in pins:
-            if pin in KIT_SUPPLIES:
-                raise NetlistError(f"{source}:{pin_line}: {name}.{pin}: supply pins are tied by the writer")
-            if pin not in kit_pins:
-                raise NetlistError(f"{source}:{pin_line}: cell {cell} has no pin {pin}")
-            if pin in nets_by_pin:
-                raise NetlistError(f"{source}:{pin_line}: {name}.{pin} connected twice")
-            if expression is None:
-                raise NetlistError(f"{source}:{pin_line}: {name}.{pin} is not connected")
-            bits = resolve(expression)
-            if len(bits) != 1:
-                raise NetlistError(f"{source}:{pin_line}: {name}.{pin} is connected to {len(bits)} bits")
+        for pin, bits in cell.connections.items():
             kind, value = bits[0]
             if kind == "constant":
                 net = nets.add(f"tie_{'hi' if value else 'lo'}")
                 tie(value, net)
             else:
                 net = net_names[value]
-                referenced.add(value)
             nets_by_pin[pin] = net
-        missing = [pin for pin in kit_pins if pin not in KIT_SUPPLIES and pin not in nets_by_pin]
-        if missing:
-            raise NetlistError(f"{source}:{line}: {name} ({cell}) has no connection on {', '.join(missing)}")
-        lines.append(f"{instances.add('X' + spice_name(name))} {connect(kit_pins, nets_by_pin)} {cell}")
+        lines.append(f"{cell_names[cell.name]} {connect(cells[cell.kind], nets_by_pin)} {cell.kind}")
 
-    driven = set()
-    for target, value, line in module.assigns:
-        targets = resolve(target)
-        values = resolve(value)
-        if len(targets) != len(values):
-            raise NetlistError(f"{source}:{line}: assign of {len(values)} bits to {len(targets)} bits")
-        for (target_kind, target_bit), (value_kind, value_bit) in zip(targets, values):
-            if target_kind != "net":
-                raise NetlistError(f"{source}:{line}: assign to a constant")
-            if module.directions.get(target_bit[0]) == "input":
-                raise NetlistError(f"{source}:{line}: assign to input {target_bit[0]}")
-            if target_bit in driven:
-                raise NetlistError(f"{source}:{line}: {net_names[target_bit]} is assigned twice")
-            driven.add(target_bit)
-            referenced.add(target_bit)
-            target_net = net_names[target_bit]
-            if value_kind == "constant":
-                tie(value_bit, target_net)
-                continue
-            referenced.add(value_bit)
-            cell, input_pin, output_pin = BUFFER
-            instance = instances.add(f"Xbuf_{target_net}")
-            pins = {input_pin: net_names[value_bit], output_pin: target_net}
-            lines.append(f"{instance} {connect(cells[cell], pins)} {cell}")
-
-    for name, direction in module.directions.items():
-        for bit in bits_of(name):
-            if direction == "output" and bit not in referenced:
-                raise NetlistError(f"{source}: output {port_names[bit]} is not connected")
+    # Outputs that share another port's net, or hold a constant
+    for target, kind, value in copies:
+        if kind == "constant":
+            tie(value, target)
+            continue
+        cell, input_pin, output_pin = BUFFER
+        instance = instances.add(f"Xbuf_{target}")
+        pins = {input_pin: net_names[value], output_pin: target}
+        lines.append(f"{instance} {connect(cells[cell], pins)} {cell}")
 
     subckt = " ".join([module.name] + list(ports) + list(SUPPLIES))
     return "\n".join([header, f".subckt {subckt}"] + lines + [f".ends {module.name}", ""])
@@ -491,15 +435,16 @@ def environment_path(variable):
 
 
 def synthesise(rtl, work, liberty):
-    """Run Yosys on the RTL and return the path of the mapped Verilog."""
+    """Run Yosys on the RTL; return the JSON netlist and the mapped Verilog (for gate-level runs)."""
     if not rtl.is_file():
         raise NetlistError(f"no RTL file {rtl}")
     if not liberty.is_file():
         raise NetlistError(f"no Liberty file {liberty}")
     work.mkdir(parents=True, exist_ok=True)
-    mapped = work / f"{TOP}_mapped.v"
+    mapped = work / f"{TOP}_mapped.json"
+    verilog = work / f"{TOP}_mapped.v"
     log = work / "yosys.log"
-    for stale in (mapped, log):
+    for stale in (mapped, verilog, log):
         stale.unlink(missing_ok=True)
 
     script = work / "synth.ys"
@@ -513,7 +458,8 @@ def synthesise(rtl, work, liberty):
             f"hilomap -singleton -hicell {TIE[1][0]} {TIE[1][1]} -locell {TIE[0][0]} {TIE[0][1]}",
             f"insbuf -buf {' '.join(BUFFER)}",
             "check -assert",
-            f"write_verilog -noattr {mapped.name}",
+            f"write_json {mapped.name}",
+            f"write_verilog -noattr {verilog.name}",
             "",
         ])
     )
@@ -535,9 +481,10 @@ def synthesise(rtl, work, liberty):
     warnings = [line for line in log.read_text().splitlines() if line.startswith("Warning:")]
     if warnings:
         raise NetlistError(f"yosys warnings, see {log}\n" + "\n".join(warnings))
-    if not mapped.is_file():
-        raise NetlistError(f"yosys wrote no {mapped}")
-    return mapped
+    for path in (mapped, verilog):
+        if not path.is_file():
+            raise NetlistError(f"yosys wrote no {path}")
+    return mapped, verilog
 
 
 def project_path(path):
@@ -549,14 +496,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", required=True, type=Path, help="SPICE netlist to write")
     parser.add_argument("--rtl", type=Path, default=RTL, help="decoder RTL")
-    parser.add_argument("--work", type=Path, default=WORK, help="folder for Yosys files and the mapped Verilog")
+    parser.add_argument("--work", type=Path, default=WORK, help="folder for Yosys files and the mapped netlists")
     arguments = parser.parse_args(argv)
     arguments.out.unlink(missing_ok=True)
 
     try:
         cells = read_kit_cells(environment_path("PDK_ROOT") / KIT_CELLS)
         liberty = environment_path("FLOW_HOME") / LIBERTY
-        mapped = synthesise(arguments.rtl.resolve(), arguments.work.resolve(), liberty)
+        mapped, _ = synthesise(arguments.rtl.resolve(), arguments.work.resolve(), liberty)
         module = parse_mapped(mapped.read_text(), str(mapped))
         if module.name != TOP:
             raise NetlistError(f"{mapped}: module {module.name}, expected {TOP}")
