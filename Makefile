@@ -1,10 +1,11 @@
 # postdiode-tia: build, typical results, and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := trim power function stability startup sweep headroom
+BENCHES := trim power function stability startup sweep headroom model enable logic
 DECODER := build/circuit/trim_decoder.spice
+MODEL := build/model/postdiode_tia.osdi
 
-.PHONY: all decoder layout layout-png typical check test signoff tables sweep noise-table clean
+.PHONY: all decoder model layout layout-png typical check test signoff plots tables sweep noise-table sensitivity clean
 
 all: typical
 
@@ -12,6 +13,12 @@ decoder: $(DECODER)
 
 $(DECODER): rtl/trim_decoder.sv scripts/decoder_netlist.py
 	$(PYTHON) scripts/decoder_netlist.py --out $@
+
+model: $(MODEL)
+
+$(MODEL): model/postdiode_tia.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # tia_stages and rf_array from the kit's PCells
 layout:
@@ -22,17 +29,20 @@ layout-png: layout
 	$(PYTHON) scripts/layout_png.py
 
 # every bench once at the typical corner, nominal devices
-typical: $(DECODER) layout
+typical: $(DECODER) $(MODEL) layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/postdiode_tia.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
+# CI draws the datasheet's plots from its own run, so a plot that cannot be made fails it
 check: test signoff
+	@mkdir -p build/plots
+	$(PYTHON) scripts/datasheet_plots.py --out build/plots
 
 test: $(DECODER)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DECODER) layout
+signoff: $(DECODER) $(MODEL) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	@for config in $(CONFIGS); do \
@@ -41,6 +51,10 @@ signoff: $(DECODER) layout
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	  test $$status -eq 0 || exit $$status; \
 	done
+
+# the datasheet's plots in doc/, from the last signoff run of signoff/postdiode_tia.toml
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --out doc
 
 # gm/ID and gate-capacitance tables that the circuit is sized from
 tables:
@@ -54,6 +68,10 @@ sweep: $(DECODER)
 # noise contributions by block at tt, 27 C and 85 C
 noise-table: $(DECODER)
 	$(PYTHON) scripts/noise_table.py
+
+# long PRBS through the model with its noise, at tt and the worst corner (doc/sensitivity.rst)
+sensitivity: $(DECODER) $(MODEL) layout
+	$(PYTHON) scripts/sensitivity.py
 
 clean:
 	rm -rf build

@@ -121,13 +121,18 @@ def transimpedance(session):
     return freq, zt, measure.midband(freq, zt)
 
 
-def input_noise(session, midband):
-    """Integrated output noise over midband transimpedance, in A rms.
+def output_noise(session):
+    """Frequency and the output noise density of out - outb, V/rtHz.
 
     The sweep runs past 1.5 GHz because a log grid stops just short of its end point.
     """
     plot = session.run("noise v(out,outb) iph dec 40 1e5 2e9")
-    return measure.input_noise(np.real(plot.vector("frequency")), np.real(plot.vector("onoise_spectrum")), midband)
+    return np.real(plot.vector("frequency")), np.real(plot.vector("onoise_spectrum"))
+
+
+def input_noise(session, midband):
+    """Integrated output noise over midband transimpedance, in A rms."""
+    return measure.input_noise(*output_noise(session), midband)
 
 
 def report(name, value, digits=4):

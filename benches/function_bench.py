@@ -42,6 +42,9 @@ def main():
     session.close()
 
     eye = measure.eye(time, differential, BIT_PERIOD, bits, FIRST_BIT, skip_bits=8, polarity=+1)
+    # kept in the run folder for the datasheet's eye plot
+    np.savez_compressed(corner.folder / "eye.npz", time=time, differential=differential,
+                        bit_period=BIT_PERIOD, first_bit=FIRST_BIT, latency=eye["latency"])
     report("eye_pct", eye["eye_pct"])
     print(f"errors = {eye['errors']}")
     print(f"bits_compared = {eye['compared']}")

@@ -21,3 +21,15 @@ Met while building the benches, besides those of the kit's own notes.
   saturation voltage from a bench copy biased at M1's gate and drain voltages instead.
 - In a configuration of kind analog, a second cell listed with ``layout = ""`` fails the spec check
   ("has no layout yet"), so the tia_stages block bench biases the stage with its own mirrors.
+- ``onoise_spectrum`` and ``inoise_spectrum`` of ``.noise`` are densities (V/rtHz or A/rtHz), not their
+  squares.
+- ngspice only warns ("unrecognized parameter ... ignored") when an OSDI model card names a parameter
+  that the model lacks, and runs on with the default. The session treats that line as a failure.
+- A PWL source's run time grows with the square of its point count in ngspice 45 (80,000 points took
+  28 s, 20,000 took 2 s); XSPICE ``filesource`` reads its file once and is linear. ``filesource`` sets no
+  breakpoints, so the sensitivity script aligns its samples with the time step.
+- The stock ORFS flow stops at once under ``make -j 2`` ("No rule to make target ...
+  2_1_floorplan.sdc"), so ``flow/run.sh`` runs it serially. The flow also exits 0 with routing DRC
+  violations left, so the flow bench counts them from the router's own report and log.
+- ORFS's ``6_finish.rpt`` gives only the worst path over both Liberty corners; a hook after the final
+  report (``flow/trim_decoder/corner_slack.tcl``) writes each corner's setup and hold slack.

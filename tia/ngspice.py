@@ -43,6 +43,7 @@ ERROR_PATTERNS = (
     r"no circuit loaded",
     r"there aren't any circuits loaded",
     r"assumes default parameter",
+    r"unrecognized parameter",
     r"checkvalid",
     r"no\. of data rows : 0$",
 )

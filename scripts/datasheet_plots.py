@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""The datasheet's four plots, from the run folders of `signoff run signoff/postdiode_tia.toml`.
+
+Transimpedance and input noise density come from the model bench's transistor and model curves
+(nominal devices, trimmed code), the eye from the function bench at the corner with the smallest
+opening, and the core from the drawn cells in build/gds.
+"""
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tia.readout import read_figures  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SIZE = (5.0, 3.2)
+DPI = 110
+LIMIT_BYTES = 150_000
+
+
+def run_folder(run, bench, corner):
+    folder = Path(run) / "spec" / bench / corner
+    if not folder.is_dir():
+        sys.exit(f"{folder}: missing; run signoff on signoff/postdiode_tia.toml first")
+    return folder
+
+
+def curves(run, corner):
+    path = run_folder(run, "model", corner) / "curves.npz"
+    if not path.is_file():
+        sys.exit(f"{path}: missing")
+    return np.load(path)
+
+
+def figure_of(run, bench, corner, name):
+    log = run_folder(run, bench, corner) / "command.log"
+    if not log.is_file():
+        sys.exit(f"{log}: missing")
+    return read_figures(log.read_text(), [name])[name]
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    if path.stat().st_size > LIMIT_BYTES:
+        sys.exit(f"{path}: over {LIMIT_BYTES} bytes")
+    print(f"{path}: {path.stat().st_size} bytes")
+
+
+def transimpedance_plot(run, out):
+    fig, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = curves(run, corner)
+        line, = axes.semilogx(data["transistor_frequency"], 20 * np.log10(data["transistor_transimpedance"]),
+                              label=corner)
+        axes.semilogx(data["model_frequency"], 20 * np.log10(data["model_transimpedance"]), "--",
+                      color=line.get_color(), linewidth=0.8)
+    axes.set_xlim(1e7, 2e10)
+    axes.set_ylim(50, 68)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|out - outb| / Iph (dBOhm)")
+    axes.set_title("Transimpedance, extracted core (solid) and model (dashed)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(fig, out / "datasheet_transimpedance.png")
+
+
+def noise_plot(run, out):
+    fig, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = curves(run, corner)
+        line, = axes.loglog(data["transistor_noise_frequency"], data["transistor_input_noise"] * 1e12, label=corner)
+        axes.loglog(data["model_noise_frequency"], data["model_input_noise"] * 1e12, "--",
+                    color=line.get_color(), linewidth=0.8)
+    axes.set_xlim(1e5, 2e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise density (pA/rtHz)")
+    axes.set_title("Input-referred noise, extracted core (solid) and model (dashed)", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(fig, out / "datasheet_input_noise.png")
+
+
+def eye_plot(run, out):
+    eyes = {corner: figure_of(run, "function", corner, "eye_pct") for corner in CORNERS}
+    worst = min(eyes, key=eyes.get)
+    path = run_folder(run, "function", worst) / "eye.npz"
+    if not path.is_file():
+        sys.exit(f"{path}: missing")
+    data = np.load(path)
+    period = float(data["bit_period"])
+    start = float(data["first_bit"]) + float(data["latency"]) + 8 * period
+    time, value = data["time"], data["differential"]
+    keep = time >= start
+    phase = ((time[keep] - start) % (2 * period)) / 1e-12
+    trace = value[keep] * 1e3
+
+    fig, axes = plt.subplots(figsize=SIZE)
+    # one line per two-bit window, so that the traces do not join across windows
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    for piece_phase, piece_trace in zip(np.split(phase, breaks), np.split(trace, breaks)):
+        axes.plot(piece_phase, piece_trace, color="tab:blue", linewidth=0.3, alpha=0.5)
+    axes.set_xlabel("time in two bits (ps)")
+    axes.set_ylabel("cmlp - cmln (mV)")
+    axes.set_title(f"Eye at the CML pair, {worst} (opening {eyes[worst]:.1f}%), PRBS7 2.5 Gb/s", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    save(fig, out / "datasheet_eye.png")
+
+
+def core_plot(gds, out):
+    """Both drawn cells side by side, as KLayout renders them in the kit's layer colours."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import layout_png
+
+    layer_props = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    pictures = []
+    with tempfile.TemporaryDirectory() as folder:
+        for cell in layout_png.CELLS:
+            path = Path(gds) / f"{cell}.gds"
+            if not path.is_file():
+                sys.exit(f"{path}: missing; run make layout first")
+            png = Path(folder) / f"{cell}.png"
+            layout_png.render(path, png, layer_props, 480)
+            pictures.append(plt.imread(png)[..., :3])
+    height = max(picture.shape[0] for picture in pictures)
+    gap = np.ones((height, 16, 3))
+    padded = [np.vstack([picture, np.ones((height - picture.shape[0], picture.shape[1], 3))])
+              for picture in pictures]
+    path = out / "datasheet_core.png"
+    # saved pixel for pixel: resampling the layout would multiply its colours and its size
+    plt.imsave(path, np.hstack([padded[0], gap, padded[1]]))
+    if path.stat().st_size > LIMIT_BYTES:
+        sys.exit(f"{path}: over {LIMIT_BYTES} bytes")
+    print(f"{path}: {path.stat().st_size} bytes")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default="build/signoff/postdiode_tia", help="folder of the signoff run")
+    parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells")
+    parser.add_argument("--out", default="doc", help="folder for the plots")
+    arguments = parser.parse_args()
+    out = Path(arguments.out)
+    transimpedance_plot(arguments.run, out)
+    noise_plot(arguments.run, out)
+    eye_plot(arguments.run, out)
+    core_plot(arguments.gds, out)
+
+
+if __name__ == "__main__":
+    main()
