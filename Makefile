@@ -36,7 +36,6 @@ typical: $(DECODER) $(MODEL) layout
 
 # CI draws the datasheet's plots from its own run, so a plot that cannot be made fails it
 check: test signoff
-	@mkdir -p build/plots
 	$(PYTHON) scripts/datasheet_plots.py --out build/plots
 
 test: $(DECODER)

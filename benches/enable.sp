@@ -12,7 +12,7 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 set num_threads=1
 alter @ven[pwl] = [ 0 0 3u 0 3.00005u $&supply ]
 let bias_current = @ibench[dc]
-save v(out) v(outb) i(vsupply) v(vdd)
+save v(out) v(outb) i(vsupply)
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 5u uic

@@ -10,8 +10,9 @@ from tia.ngspice import Session
 
 MODEL = ROOT / "build" / "model" / "postdiode_tia.osdi"
 
-# Rf and the node capacitances are read near the closed-loop bandwidth, since the small legs of
-# the array fade at gigahertz; conductances and gain are read at 10 MHz.
+# Rf, Cf, the node capacitances and the stage's output conductance are read near the closed-loop
+# bandwidth, since the small legs of the array fade at gigahertz; the transconductance at 10 MHz.
+# Every parameter comes from a block, never from the closed-loop response it is compared with.
 READ_FREQUENCY = 1.5e9
 LOW_FREQUENCY = 10e6
 NOISE_BAND = (100e6, 1e9)
@@ -51,6 +52,15 @@ def white_density(plot, spectrum):
     return float(np.median(density[band]))
 
 
+def ports(sensed):
+    """AC ports on in and out through 1 F, in driven; v(sense) carries the current of one port."""
+    return ["cportin in drivein 1",
+            "vdrivein drivein 0 dc 0 ac 1",
+            "cportout out driveout 1",
+            "vdriveout driveout 0 dc 0 ac 0",
+            f"hsense sense 0 {sensed} 1"]
+
+
 def stage(corner):
     """tia_stages opened and loaded: gain, output resistance and input-referred voltage noise.
 
@@ -71,11 +81,7 @@ def stage(corner):
              "itail vddcml tail_bias dc 50u",
              "xcml out outb cmlp cmln tail_bias vddcml 0 cml_load",
              "lloop out in 1e3",
-             "cportin in drivein 1",
-             "vdrivein drivein 0 dc 0 ac 1",
-             "cportout out driveout 1",
-             "vdriveout driveout 0 dc 0 ac 0",
-             "hsense sense 0 vdriveout 1",
+             *ports("vdriveout"),
              *compact_models(), ".end"]
     session = Session(lines, corner.folder / "model_stage")
     session.set_temperature(corner.temperature)
@@ -139,11 +145,7 @@ def nodes(corner, codes, offset_code, feedback):
     """Whole in and out nodes of the circuit at each code; the in node's short-circuit noise."""
     lines = [f"* whole in and out nodes at {corner.name}", *cells(corner),
              f".include {ROOT / 'benches' / 'harness.inc'}",
-             "cportin in drivein 1",
-             "vdrivein drivein 0 dc 0 ac 1",
-             "cportout out driveout 1",
-             "vdriveout driveout 0 dc 0 ac 0",
-             "hsense sense 0 vdrivein 1",
+             *ports("vdrivein"),
              *compact_models(), ".end"]
     session = Session(lines, corner.folder / "model_nodes")
     session.set_temperature(corner.temperature)
@@ -174,7 +176,7 @@ def nodes(corner, codes, offset_code, feedback):
 
 
 def model_response(corner, parameters):
-    """The compiled model on the bench photodiode: transimpedance and input noise."""
+    """The compiled model on the bench photodiode: transimpedance and output noise."""
     if not MODEL.is_file():
         raise SystemExit(f"{MODEL} is missing; build it with make model")
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())

@@ -19,8 +19,10 @@ Where the run exists but the row is still unmet, the row stands in ``signoff/pen
    * - R1
      - A model without the capacitance across Rf gives 16 to 28% more bandwidth than the circuit.
      - high
-     - The model's feedback branch is Rf in parallel with Cf, both from rf_array's two-port admittance.
-     - Not covered yet: the model and its bench are not built (``model_bandwidth`` is pending).
+     - The model's feedback branch is Rf in parallel with Cf, both from rf_array's two-port admittance
+       at the trimmed code, read at 1.5 GHz; Cin from the admittance of the whole `in` node.
+     - ``model`` bench at every corner and crossing, rows ``model_bandwidth`` and ``model_peaking``; the
+       planted fault damping_cap_left_out (peaking rises 0.6 to 0.8 dB, the model follows).
    * - R2
      - At fixed Rf the noise minimum of the input-size sweep lies at the top of the sweep, so 50 fF sits
        more than 0.5 dB above it.
@@ -87,9 +89,7 @@ Where the run exists but the row is still unmet, the row stands in ``signoff/pen
 Margins, crossings and drawing
 ------------------------------
 
-Findings of the first full run (D1 to D10) and of the review of the revised plan (D11 to D16). D10, the
-decoder netlister that parses Verilog itself, is not covered yet: it stays as it is until the decoder's
-own bench and flow are built.
+Findings of the first full run (D1 to D10) and of the review of the revised plan (D11 to D16).
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,13 @@ own bench and flow are built.
      - low
      - The README says so; the function bench decides at the mean.
      - README.
+   * - D10
+     - The decoder netlister tokenised and parsed Yosys's Verilog itself (576 lines).
+     - low
+     - It reads Yosys's JSON netlist, which names every cell's pins; a missing cell, pin or supply still
+       fails. The new netlist holds the same 14 cells with the same connections as the old one.
+     - tests/test_decoder_netlist.py (transistor-level truth table, failure cases); every whole-circuit
+       bench; the ``logic`` bench's gate-level run of the same mapping.
    * - D11
      - Drawing the cells deletes the wire loads between them.
      - high
@@ -160,8 +167,11 @@ own bench and flow are built.
    * - D13
      - The long legs faded at gigahertz, so peaking depended on the code.
      - medium
-     - Tapped small legs of at most four units, PMOS switches, small compensating caps.
-     - ``rf_array_admittance`` bench; row ``peaking_every_code`` at ff_wcs_cold, 20 samples.
+     - Tapped small legs of at most four units, PMOS switches, small compensating caps. The model reads
+       Rf and Cf at 1.5 GHz, and is compared with the transistors at the trimmed code and at codes 0
+       and 15.
+     - ``rf_array_admittance`` bench; row ``peaking_every_code`` at ff_wcs_cold, 20 samples; ``model``
+       bench.
    * - D15
      - The sweep could not scale an extracted stage.
      - medium
@@ -204,3 +214,45 @@ shown.
        noise table now totals 234.8 nA at tt against the extracted trim bench's 233.7 nA.
      - tests/test_sweep.py (wiring kept and scaled, none added to a schematic, garbled values fail);
        ``make noise-table``, ``make sweep``.
+
+Model, logic and enable
+-----------------------
+
+Found while building the model, the decoder's benches and the enable rows. These add no block and
+change no circuit, so no review of the plan was run for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F1
+     - With the stage's output resistance read at 10 MHz the model peaked 1.52 dB against the
+       transistors' 0.91 dB at tt, and its bandwidth was up to 6.1% high: the load's Cgd couples `out`
+       onto the filtered vbp, so Re(Y22) rises by a quarter above 10 MHz.
+     - medium
+     - Re(Y22) read at 1.5 GHz with the other parameters (doc/failures/model_output_conductance.rst).
+     - ``model`` bench, rows ``model_bandwidth`` and ``model_peaking``.
+   * - F2
+     - With the damping capacitor left out, the array shows about -0.8 fF from out to in at 1.5 GHz,
+       and a model that takes only positive Cf stops with an error instead of following the circuit.
+     - low
+     - Cf may be negative in the model.
+     - tests/test_model.py (negative Cf against the nodal equations); the fault damping_cap_left_out.
+   * - F3
+     - ngspice only warns when an OSDI model card names a parameter that the model lacks, and runs on
+       with the default.
+     - medium
+     - The session treats that warning as a failure.
+     - tests/test_model.py (a misspelled parameter fails to load).
+   * - F4
+     - The bench's 50 uA bias source keeps flowing into the ibias pin with en low, which pulls the pin
+       to vss, so a supply-current reading with en low counts the bench's own current.
+     - low
+     - The power-down row counts the macro's supply current without the bench's bias current; the
+       datasheet says that the lane's bias source must be switched off with en.
+     - ``enable`` bench, row ``power_down``.

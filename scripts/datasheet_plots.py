@@ -2,8 +2,8 @@
 """The datasheet's four plots, from the run folders of `signoff run signoff/postdiode_tia.toml`.
 
 Transimpedance and input noise density come from the model bench's transistor and model curves
-(nominal devices, trimmed code), the eye from the function bench at the corner with the smallest
-opening, and the core from the drawn cells in build/gds.
+(nominal devices, trimmed code) at the five locked corners, the eye from the function bench at the
+corner or crossing with the smallest opening, and the core from the drawn cells in build/gds.
 """
 import argparse
 import os
@@ -57,42 +57,47 @@ def save(fig, path):
     print(f"{path}: {path.stat().st_size} bytes")
 
 
-def transimpedance_plot(run, out):
+def corner_plot(run, out, quantity, scale, limits, label, title):
+    """One curve a corner, the extracted core solid and the model dashed in the same colour."""
     fig, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         data = curves(run, corner)
-        line, = axes.semilogx(data["transistor_frequency"], 20 * np.log10(data["transistor_transimpedance"]),
-                              label=corner)
-        axes.semilogx(data["model_frequency"], 20 * np.log10(data["model_transimpedance"]), "--",
-                      color=line.get_color(), linewidth=0.8)
-    axes.set_xlim(1e7, 2e10)
-    axes.set_ylim(50, 68)
+        line, = axes.plot(data[f"transistor_{quantity[0]}"], scale(data[f"transistor_{quantity[1]}"]), label=corner)
+        axes.plot(data[f"model_{quantity[0]}"], scale(data[f"model_{quantity[1]}"]), "--",
+                  color=line.get_color(), linewidth=0.8)
+    axes.set_xscale("log")
+    axes.set_xlim(*limits)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|out - outb| / Iph (dBOhm)")
-    axes.set_title("Transimpedance, extracted core (solid) and model (dashed)", fontsize=9)
+    axes.set_ylabel(label)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
+    return fig, axes
+
+
+def transimpedance_plot(run, out):
+    fig, axes = corner_plot(run, out, ("frequency", "transimpedance"), lambda zt: 20 * np.log10(zt),
+                            (1e7, 2e10), "|out - outb| / Iph (dBOhm)",
+                            "Transimpedance, extracted core (solid) and model (dashed)")
+    axes.set_ylim(50, 68)
     save(fig, out / "datasheet_transimpedance.png")
 
 
 def noise_plot(run, out):
-    fig, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        data = curves(run, corner)
-        line, = axes.loglog(data["transistor_noise_frequency"], data["transistor_input_noise"] * 1e12, label=corner)
-        axes.loglog(data["model_noise_frequency"], data["model_input_noise"] * 1e12, "--",
-                    color=line.get_color(), linewidth=0.8)
-    axes.set_xlim(1e5, 2e9)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise density (pA/rtHz)")
-    axes.set_title("Input-referred noise, extracted core (solid) and model (dashed)", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7)
+    fig, axes = corner_plot(run, out, ("noise_frequency", "input_noise"), lambda density: density * 1e12,
+                            (1e5, 2e9), "input noise density (pA/rtHz)",
+                            "Input-referred noise, extracted core (solid) and model (dashed)")
+    axes.set_yscale("log")
     save(fig, out / "datasheet_input_noise.png")
 
 
 def eye_plot(run, out):
-    eyes = {corner: figure_of(run, "function", corner, "eye_pct") for corner in CORNERS}
+    # every corner the function bench ran at, the crossings too
+    folders = sorted(path.name for path in (Path(run) / "spec" / "function").glob("*") if path.is_dir())
+    missing = [corner for corner in CORNERS if corner not in folders]
+    if missing:
+        sys.exit(f"no function run at {', '.join(missing)}")
+    eyes = {corner: figure_of(run, "function", corner, "eye_pct") for corner in folders}
     worst = min(eyes, key=eyes.get)
     path = run_folder(run, "function", worst) / "eye.npz"
     if not path.is_file():
@@ -151,6 +156,7 @@ def main():
     parser.add_argument("--out", default="doc", help="folder for the plots")
     arguments = parser.parse_args()
     out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
     transimpedance_plot(arguments.run, out)
     noise_plot(arguments.run, out)
     eye_plot(arguments.run, out)

@@ -1,0 +1,473 @@
+postdiode-tia datasheet
+=======================
+
+postdiode-tia is a trimmed shunt-feedback transimpedance amplifier for the receive lane of a
+multi-gigabit optical link, a hard macro on IHP SG13G2 with sg13_lv devices only. The photodiode's
+cathode drives the gate of a common-source NMOS with a cascode and a PMOS load, and an rppd feedback
+array with PMOS trim switches closes the loop from the drain back to the gate. No follower sits in
+the loop, so the input and output both rest at one gate-source voltage in the dark and the stage fits
+under 1.08 V at -40 C. The input device's Cgs + Cgd is about 50 fF, a fifth of the 250 fF of diode and
+stray. A small capacitor across the array damps the loop against the 2 nH bond.
+
+A replica stage at half width and half current, with a dummy input capacitor and the same feedback
+resistance, sets the dark level of `outb`, and a 59 kOhm / 2 pF low-pass keeps its wideband noise off
+that pin. The pair is pseudo-differential: photocurrent drawn out of `in` raises `out` above `outb` by
+Iph times Zt, so the post-amplifier's CML pair sees a unipolar signal whose mean it must remove. A
+binary current DAC on either input trims the offset, a 4-bit code trims the gain, and a combinational
+decoder of kit cells gates every bias with `en`. Each die is trimmed once at 27 C and 1.2 V by the
+test floor's script (tia/trim.py) and then holds its codes over supply and temperature.
+
+Figures below come from one CI run (``.ci/run`` in a fresh clone of commit c548a60, 2026-12-23), whose
+``signoff run signoff/postdiode_tia.toml`` made every row, unless a row names another run. "Extracted"
+means tia_stages and rf_array simulated from their drawn and extracted layouts (capacitance), the
+other blocks as schematics with junction areas, and the metal between blocks as estimated wire loads.
+Rows with samples ran 20 fixed-seed mismatch samples at each corner they name.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - in
+     - analog in
+     - photodiode cathode; rests at 0.58 to 0.73 V in the dark, by corner
+   * - out
+     - analog out
+     - signal output, one gate of the CML pair
+   * - outb
+     - analog out
+     - dark reference, the other gate; 59 kOhm in series, so a DC load only
+   * - ibias
+     - in
+     - 50 uA bias current sourced into the pin; pulled to vss while en is low
+   * - gain[3:0]
+     - digital in
+     - gain trim (table below)
+   * - offset[3:0]
+     - digital in
+     - offset trim (table below)
+   * - en
+     - digital in
+     - enable, active high
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, -40 to 85 C
+
+Trim codes
+----------
+
+Each gain bit at 0 switches one feedback leg on, so code 0 gives the lowest feedback resistance and the
+feedback conductance falls linearly with the code, 11.0 uS a step. The trim targets 1536 Ohm (63.73
+dBOhm), which centres the drift over supply and temperature in the 63.0 to 64.0 dBOhm window. A
+nominal die trims to code 7 at tt, and every corner, crossing and sample of the CI run to codes 2 to
+13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain code
+     - Legs on (bits at 0)
+     - Array resistance at 10 MHz, tt
+   * - 0
+     - 3, 2, 1, 0
+     - 1507 Ohm
+   * - 2
+     - 3, 2, 0
+     - 1558 Ohm
+   * - 7
+     - 3
+     - 1704 Ohm
+   * - 13
+     - 1
+     - 1920 Ohm
+   * - 15
+     - none
+     - 2005 Ohm
+
+The array resistances are from ``signoff sim signoff/postdiode_tia.toml rf_array_admittance --corner tt``
+(extracted array, 2026-12-23); the stage's finite loop gain makes Zt about 12% lower than the array's
+resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset bits
+     - Meaning
+   * - offset[3]
+     - side: 0 sinks the DAC current from `in` (raises `out`), 1 from the replica's input (raises `outb`)
+   * - offset[2:0]
+     - magnitude, binary, 2.1 uA a step, about 3.2 mV a step at the output
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Run and source
+   * - Transimpedance after trim
+     - 63.0 to 64.0 dBOhm
+     - 63.25 to 63.74 dBOhm
+     - ss_cold sample 4, ff_hot sample 20
+     - ``trim``, extracted
+   * - Transimpedance, crossings
+     - 63.0 to 64.0 dBOhm
+     - 63.32 to 63.72 dBOhm
+     - ss_bcs_cold, ff_wcs_cold
+     - ``trim``, extracted
+   * - Bandwidth with the bond
+     - at least 1.5 GHz
+     - 1.78 GHz
+     - ss_hot sample 6
+     - ``trim``, extracted
+   * - Bandwidth, crossings
+     - at least 1.5 GHz
+     - 1.75 GHz
+     - ss_bcs_hot sample 6
+     - ``trim``, extracted
+   * - Peaking with the bond
+     - at most 1.5 dB
+     - 0.95 dB
+     - tt sample 19
+     - ``trim``, extracted
+   * - Peaking, crossings and every gain code
+     - at most 1.5 dB
+     - 1.13 dB, 1.14 dB
+     - ff_wcs_cold
+     - ``trim``, ``peaking_codes``, extracted
+   * - Input noise, 100 kHz to 1.5 GHz
+     - at most 300 nA rms
+     - 263.7 nA rms
+     - ss_hot sample 14
+     - ``trim``, extracted
+   * - Offset after trim
+     - at most 4 mV
+     - 2.15 mV
+     - ff_hot sample 4
+     - ``trim``, extracted
+   * - Offset untrimmed (reported)
+     - none
+     - 8.63 mV
+     - tt sample 14
+     - ``trim``, extracted
+   * - Trim converges
+     - 1
+     - 1 in all 180 samples
+     - every corner and crossing
+     - ``trim``, extracted
+   * - Zt change from 1.2 to 1.08 V, one die
+     - at most 0.3 dB
+     - 0.23 dB
+     - ss_hot sample 17
+     - ``trim``, extracted
+   * - Tester load on the trim reading
+     - at most 0.3 mV
+     - 0.11 mV
+     - ss_cold sample 7
+     - ``trim``, extracted
+   * - Power at tt, CML pair excluded
+     - at most 7 mW
+     - 2.14 mW
+     - tt
+     - ``power``, extracted
+   * - Eye opening, 2.5 Gb/s PRBS7
+     - at least 70%
+     - 96.0% (84.7% at ff_wcs_cold)
+     - tt
+     - ``function``, extracted
+   * - Bit errors
+     - 0
+     - 0
+     - every corner and crossing
+     - ``function``, extracted
+   * - Phase margin, signal and replica loops
+     - at least 45 deg
+     - 58.4 deg, 59.0 deg
+     - ff_wcs_cold, ff_cold
+     - ``stability``, extracted
+   * - Start-up after a 1 us supply ramp
+     - at most 1000 ns
+     - 392 ns
+     - ss_cold
+     - ``startup``, extracted
+   * - M1's drain over its saturation voltage, 1.0 to 1.32 V
+     - at least 30 mV
+     - 46.5 mV
+     - ff_cold sample 6
+     - ``headroom``, extracted
+   * - Power-down supply current, en low
+     - at most 5 uA
+     - 0.50 uA
+     - ff_hot
+     - ``enable``, extracted
+   * - Wake-up from en rising, both outputs within 2 mV
+     - at most 1000 ns
+     - 791 ns
+     - ff_wcs_cold
+     - ``enable``, extracted
+   * - Model bandwidth against the transistors
+     - within 10%
+     - 3.2%
+     - ff_hot, code 15
+     - ``model``, model against extracted
+   * - Model peaking with the bond
+     - at most 1.5 dB
+     - 1.15 dB
+     - ff_wcs_cold
+     - ``model``, model
+   * - Abidi sizing penalty
+     - at most 0.5 dB
+     - 2.39 dB, unmet
+     - tt
+     - ``sweep``, scaled schematic of the stage with extracted wiring
+   * - Decoder bench: failures, unknown outputs
+     - 0, 0
+     - 0, 0 (66049 cases)
+     - RTL and mapped gates
+     - ``logic``, Icarus
+   * - Decoder slack, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.354 ns, 0.145 ns (hold)
+     - routed decoder
+     - ``flow``, stock OpenROAD flow
+   * - Decoder routing and antenna violations
+     - 0
+     - 0
+     - routed decoder
+     - ``flow``, stock OpenROAD flow
+
+The stretch rows are missed: bandwidth 2 GHz (1.78 GHz at ss_hot) and noise 200 nA (199 to 264 nA). The
+Abidi row is out of reach under the sweep's own conditions after three recorded attempts
+(doc/abidi_sweep.rst); it stays printed as unmet in ``signoff/pending``.
+
+.. image:: datasheet_transimpedance.png
+   :alt: transimpedance against frequency at the five corners
+
+Transimpedance at the trimmed code, nominal devices, at the five corners (``model`` bench of the CI
+run: the extracted core solid, the model dashed).
+
+Noise
+-----
+
+.. image:: datasheet_input_noise.png
+   :alt: input-referred noise density at the five corners
+
+The output noise density between `out` and `outb` over the magnitude of Zt(f) (``model`` bench of the
+CI run). Below 10 MHz the density rises with flicker noise and the noise that the replica's low-pass
+passes under its corner near 1 MHz; above 1 GHz it rises as the amplifier's voltage noise works into the
+input capacitance. The model's noise is white, so it has no low-frequency rise; integrated to 1.5 GHz
+it reads 228.6 nA against the transistors' 233.7 nA at tt.
+
+The contributions by block come from ``make noise-table`` (doc/noise_contributions.rst, 2026-12-23):
+the whole circuit at tt, 1.2 V, nominal devices, the drawn cells as their schematics with their
+extracted wiring so that each device keeps its name, integrated from 100 kHz to 1.5 GHz and referred to
+the input by the midband transimpedance. The groups add in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 27 C (nA rms)
+     - 85 C (nA rms)
+   * - PMOS load (M3)
+     - 142.6
+     - 159.3
+   * - feedback array, main path
+     - 126.2
+     - 137.3
+   * - input device (M1)
+     - 107.9
+     - 122.1
+   * - feedback array, trim legs
+     - 43.9
+     - 47.5
+   * - feedback array, trim switches
+     - 43.7
+     - 47.9
+   * - bias mirror
+     - 42.6
+     - 46.1
+   * - replica output low-pass
+     - 29.4
+     - 31.9
+   * - replica stage
+     - 17.2
+     - 19.4
+   * - cascode (M2)
+     - 13.9
+     - 16.2
+   * - others (replica resistor, decoder, bond, CML pair, DAC)
+     - 14.0
+     - 15.3
+   * - total
+     - 234.8
+     - 260.2
+
+Sensitivity
+-----------
+
+The sensitivity is estimated as Q times the input noise over the responsivity, with Q = 6 and 0.9 A/W
+at 1.55 um. With no light in the zeros, Q times the input noise is the average photocurrent at that
+sensitivity. The input noise is the worst sample of the trim bench in the CI run, at tt and at the worst
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input noise
+     - Q i_n (average photocurrent)
+     - Q i_n / R
+     - Sensitivity
+   * - tt
+     - 238.1 nA rms
+     - 1.43 uA
+     - 1.59 uW
+     - -28.0 dBm
+   * - ss_hot (worst)
+     - 263.7 nA rms
+     - 1.58 uA
+     - 1.76 uW
+     - -27.5 dBm
+
+The figure holds only where the decision circuit limits the noise to about the 1.5 GHz of the
+integration. ``make sensitivity`` (doc/sensitivity.rst, model, 2026-12-23) runs 8128 bits of PRBS7
+through the model with its own noise added as a seeded waveform: with the noise band-limited to 1.5 GHz,
+Q = 6 needs -28.07 dBm at tt and -27.67 dBm at ff_hot, within 0.1 dB of the estimate from the same
+model noise. With the model's noise up to 20 GHz the same Q needs about 2.7 dB more light.
+
+.. image:: datasheet_eye.png
+   :alt: eye at the CML pair at ff_wcs_cold
+
+The eye at the CML pair at the corner with the smallest opening, ff_wcs_cold, 20 uA PRBS7 at 2.5 Gb/s,
+after trim (``function`` bench of the CI run, extracted core).
+
+Test floor
+----------
+
+The tester applies 5 uA and 25 uA of DC photocurrent through `in` and reads `out` minus `outb`, at 27 C
+and 1.2 V. Because `outb` sits behind the 59 kOhm low-pass resistor, its input must present at least
+1 GOhm and at most 1 nA of leakage on each output pin. A 10 MOhm input with 50 nA of leakage reads
+`outb` several millivolts low and left 6.0 mV of offset on a die in a run outside CI at tt. Trim pins
+are driven to vss or vdd, through 1 kOhm with 50 ps edges in the benches. The procedure
+reports convergence when each chosen code reads closer to its target than both neighbours and within
+half of the larger adjacent step, and stops with an error on any missing, stale or non-finite reading.
+
+Power-down and wake-up
+----------------------
+
+With `en` low the decoder opens every leg and DAC switch, the bias mirror pulls every bias to its off
+rail, and the macro draws leakage only: at most 0.50 uA from vdd at ff_hot and 18 nA at tt (``enable`` bench, every
+corner and crossing). The ibias pin is pulled to vss while `en` is low, so the lane's bias source must be
+switched off with `en` or its current flows to ground through the pin. After `en` rises, `out` settles
+within 2 mV in 171 to 240 ns, and `outb`, behind its low-pass, in 597 to 791 ns.
+
+Behavioural model
+-----------------
+
+model/postdiode_tia.va (OpenVAF, ``make model``) is a small-signal model for system runs: the
+photodiode and stray capacitance with the bond, the input capacitance, a transconductance stage with
+gain A0 and one pole set by its output resistance and the output-node capacitance, the feedback branch
+Rf in parallel with Cf, and white input-referred noise as a current density at `in` and a voltage density
+at the stage's input. Its ports are ``in ret out outb vss``: the photocurrent source goes from `in` to
+`ret`, as in the benches, and `outb` is held at the dark level. The ``model`` bench takes every
+parameter from block simulations at the corner, never from the closed-loop response: A0, Ro and the
+voltage noise from tia_stages with the loop opened and loaded by its bias, replica, CML pair and wiring;
+Rf and Cf from rf_array's two-port admittance at the trimmed code; Cin and Cout from the admittance of
+the whole `in` and `out` nodes; the current noise from the short-circuit noise of the `in` node. All are
+read at 1.5 GHz, near the closed-loop bandwidth, because the array's small legs fade and the load's
+output conductance rises above 10 MHz (doc/failures/model_output_conductance.rst). Cout already holds the
+CML pair's input, so a system run must not add it again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - A0
+     - Ro (Ohm)
+     - Cout (fF)
+     - Cin (fF)
+     - Rf (Ohm)
+     - Cf (fF)
+     - in (pA/rtHz)
+     - en (nV/rtHz)
+     - BW model / transistors (GHz)
+   * - tt
+     - 7
+     - 14.2
+     - 1638
+     - 132.9
+     - 96.9
+     - 1724
+     - 6.74
+     - 3.19
+     - 2.08
+     - 2.06 / 2.03
+   * - ss_cold
+     - 2
+     - 11.4
+     - 1346
+     - 134.5
+     - 104.2
+     - 1701
+     - 7.34
+     - 2.85
+     - 1.85
+     - 1.94 / 1.94
+   * - ss_hot
+     - 2
+     - 11.5
+     - 1529
+     - 134.9
+     - 103.1
+     - 1740
+     - 7.20
+     - 3.50
+     - 2.43
+     - 1.81 / 1.81
+   * - ff_cold
+     - 12
+     - 14.7
+     - 1497
+     - 128.8
+     - 102.3
+     - 1684
+     - 6.56
+     - 2.79
+     - 1.76
+     - 2.25 / 2.19
+   * - ff_hot
+     - 12
+     - 14.1
+     - 1653
+     - 130.5
+     - 100.7
+     - 1713
+     - 6.52
+     - 3.42
+     - 2.33
+     - 2.06 / 2.00
+
+Parameters and bandwidths at the trimmed code, nominal devices (``model`` bench of the CI run). Against
+the transistors at codes 0, the trimmed code and 15, the model's bandwidth lies within -0.4 and +3.2% of
+the transistors' at every corner and crossing, and its integrated noise within -4.3 and +0.1%.
+
+Drawn core
+----------
+
+.. image:: datasheet_core.png
+   :alt: tia_stages and rf_array as drawn
+
+tia_stages (24.2 um x 18.1 um, left) and rf_array (31.8 um x 28.8 um, right) from ``make layout``; both
+pass the kit's DRC and LVS in their own configurations (signoff/tia_stages.toml, signoff/rf_array.toml)
+in the same CI run.

@@ -39,7 +39,8 @@ decides each bit against the mean of the output waveform, not against zero.
 ## Results
 
 All figures are from the `signoff run` of each configuration in signoff/ that `.ci/run` made in a fresh
-clone on 2026-12-23 (about 12 minutes on 8 cores). tia_stages and
+clone of commit c548a60 on 2026-12-23 (about 15 minutes on 8 cores); doc/datasheet.rst has the same run
+in more detail, with the trim codes, the noise contributions and the sensitivity. tia_stages and
 rf_array are drawn and run as their extracted netlists (capacitance); the other blocks are schematics
 with junction areas, and `core_wiring` holds the estimated metal between blocks. Each die is trimmed at
 27 C and 1.2 V and then held at the corner. Rows with samples ran 20 fixed-seed mismatch samples at each
@@ -71,15 +72,21 @@ corner they name: the five locked corners, and for the crossing rows the four cr
 | Abidi sizing penalty | at most 0.5 dB | 2.39 dB, unmet | tt |
 | Open-loop gain of tia_stages (extracted) | at least 13 | 17.5 | ss_cold |
 | rf_array switch drift, codes 0, 7, 15 (extracted) | at most 0.5% | 0.07% | ss_cold |
-| Model bandwidth | within 10% | not built yet | |
+| Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 3.2% | ff_hot |
+| Model peaking with the bond (the model's own) | at most 1.5 dB | 1.15 dB | ff_wcs_cold |
+| Power-down supply current, en low | at most 5 uA | 0.50 uA | ff_hot |
+| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 791 ns | ff_wcs_cold |
+| Decoder bench, failures and unknown outputs | 0 | 0 in 66049 cases | RTL and mapped gates |
+| Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.354 ns and 0.145 ns | routed decoder |
+| Decoder routing and antenna violations | 0 | 0 | routed decoder |
 
 The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
 most 1.3 dB, bandwidth at least 1.7 GHz, two gain codes to spare at each end) hold on the extracted core
 at every corner, crossing and sample; the gain code runs from 2 to 13. The stretch rows are missed:
 bandwidth 2 GHz in 62 of 100 samples (1.78 GHz at ss_hot), noise 200 nA in 93 of 100 (199 to 264 nA).
 The Abidi row is out of reach under the sweep's own conditions after three recorded attempts
-(doc/abidi_sweep.rst). Every unmet row and every part not built yet stands in `signoff/pending` with
-its reason; `make check` prints that list.
+(doc/abidi_sweep.rst). It is the only row left in `signoff/pending`, with its best figure and its
+attempts; `make check` prints that list.
 
 ## Layout
 
@@ -106,7 +113,7 @@ matches the cells' own wiring on those nets. The damping capacitor was set again
 
 | Pin | Direction | Description |
 |---|---|---|
-| in | analog in | photodiode cathode, about 0.6 to 0.75 V |
+| in | analog in | photodiode cathode, 0.58 to 0.73 V in the dark, by corner |
 | out | analog out | signal output, one gate of the CML pair |
 | outb | analog out | filtered replica output, the other gate; high impedance (59 kOhm in series) |
 | ibias | in | 50 uA bias current, sourced into the pin |
@@ -139,7 +146,8 @@ Required tools: `signoff`, the project's sign-off command (only a last line of `
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list), ngspice 45 with
 libngspice, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT` and the ORFS platform files
 under `$FLOW_HOME`, KLayout, Magic and netgen (for `signoff`'s DRC, LVS and extraction), and Python 3
-with numpy, pytest, matplotlib, gdstk and klayout.
+with numpy, pytest, matplotlib, gdstk and klayout. The model needs OpenVAF, the decoder's bench Icarus
+Verilog, and its flow OpenROAD with the ORFS scripts under `$FLOW_HOME`.
 
 | Command | What it does |
 |---|---|
@@ -149,6 +157,9 @@ with numpy, pytest, matplotlib, gdstk and klayout.
 | `make layout-png` | the pictures of both drawn cells in doc/ |
 | `make sweep` | the input-device size sweep at tt, with its table |
 | `make noise-table` | doc/noise_contributions.rst, the noise of each block at tt, 27 C and 85 C |
+| `make model` | compiles model/postdiode_tia.va with OpenVAF into build/model |
+| `make sensitivity` | doc/sensitivity.rst, a long PRBS through the model with its noise, about 5 minutes |
+| `make plots` | the datasheet's plots in doc/, from the last `signoff run` of signoff/postdiode_tia.toml |
 
 `make tables` prints the gm/ID and gate-capacitance tables that the circuit is sized from.
 
@@ -159,9 +170,11 @@ with numpy, pytest, matplotlib, gdstk and klayout.
 | circuit/ | one SPICE subcircuit a block; postdiode_tia.spice only connects them |
 | layout/ | draw_core.py, the floor plan of tia_stages and rf_array |
 | rtl/ | trim_decoder.sv |
-| benches/ | ngspice decks and the command benches (trim, function, sweep), photodiode and bond model |
+| model/ | postdiode_tia.va, the Verilog-A model for system runs |
+| flow/ | the trim decoder's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks and the command benches (trim, function, sweep, model, logic, flow), photodiode and bond model |
 | tia/ | trim procedure, ngspice session, measurements |
-| scripts/ | decoder mapping to kit cells, device tables, layout pictures, sweep and noise tables |
+| scripts/ | decoder mapping to kit cells, device tables, layout pictures, sweep, noise and sensitivity records, datasheet plots |
 | signoff/ | configuration, the specification's locked limits, pending list |
 | tests/ | pytest cases; tests/cases holds the project's own test inputs, tests/faults the planted faults |
-| doc/ | design review, design failures, crossings, sweep and noise records, tool notes |
+| doc/ | datasheet, design review, design failures, crossings, sweep, noise and sensitivity records, tool notes |
