@@ -21,7 +21,9 @@ Figures below come from one CI run (``.ci/run`` in a fresh clone of commit c548a
 ``signoff run signoff/postdiode_tia.toml`` made every row, unless a row names another run. "Extracted"
 means tia_stages and rf_array simulated from their drawn and extracted layouts (capacitance), the
 other blocks as schematics with junction areas, and the metal between blocks as estimated wire loads.
-Rows with samples ran 20 fixed-seed mismatch samples at each corner they name.
+Rows with samples ran 20 fixed-seed mismatch samples at each corner they name. The four plots are made
+by scripts/datasheet_plots.py (``make plots``) from that run's folders; CI makes them again from its own
+run.
 
 Pins
 ----
