@@ -5,10 +5,10 @@ import math
 import numpy as np
 
 from frontend import ROOT, Corner, compact_models, open_trimmed, output_noise, report, transimpedance
-from tia import measure
+from tia import measure, model
 from tia.ngspice import Session
 
-MODEL = ROOT / "build" / "model" / "postdiode_tia.osdi"
+MODEL = model.COMPILED
 
 # Rf, Cf, the node capacitances and the stage's output conductance are read near the closed-loop
 # bandwidth, since the small legs of the array fade at gigahertz; the transconductance at 10 MHz.
@@ -179,12 +179,7 @@ def model_response(corner, parameters):
     """The compiled model on the bench photodiode: transimpedance and output noise."""
     if not MODEL.is_file():
         raise SystemExit(f"{MODEL} is missing; build it with make model")
-    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    lines = [f"* postdiode_tia model at {corner.name}",
-             f".model tia postdiode_tia_model {values}",
-             "n1 in ret out outb 0 tia",
-             "iph in ret dc 0 ac 1",
-             ".control", f"pre_osdi {MODEL}", ".endc", ".end"]
+    lines = model.deck(MODEL, parameters, f"postdiode_tia model at {corner.name}", ["iph in ret dc 0 ac 1"])
     session = Session(lines, corner.folder / "model_run")
     response = transimpedance(session)
     noise = output_noise(session)

@@ -25,7 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tia import measure  # noqa: E402
+from tia import measure, model  # noqa: E402
 from tia.ngspice import Session  # noqa: E402
 
 CONFIG = "signoff/postdiode_tia.toml"
@@ -167,15 +167,6 @@ def compile_model(folder):
     return target
 
 
-def model_lines(osdi, parameters, title, sources):
-    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    return [f"* {title}",
-            f".model tia postdiode_tia_model {values}",
-            "N1 in ret out outb 0 tia",
-            *sources,
-            ".control", f"pre_osdi {osdi}", ".endc", ".end"]
-
-
 def check_model_parameters(session, parameters):
     """ngspice ignores an unknown model parameter with a warning only, so read them back."""
     shown = {}
@@ -192,7 +183,7 @@ def check_model_parameters(session, parameters):
 
 def small_signal(osdi, parameters, folder, noise_top):
     """Transimpedance and output noise density of the model on the bench photodiode."""
-    lines = model_lines(osdi, parameters, "postdiode_tia model, small signal", ["iph in ret dc 0 ac 1"])
+    lines = model.deck(osdi, parameters, "postdiode_tia model, small signal", ["iph in ret dc 0 ac 1"])
     with Session(lines, folder) as session:
         check_model_parameters(session, parameters)
         ac = session.run("ac dec 40 1e5 2e10")
@@ -344,7 +335,7 @@ def transient_lines(osdi, parameters, bits, noise_files):
         sources += [f"anoise_{band} %vd([out_{band} out]) noise_{band}",
                     f".model noise_{band} filesource (file=\"{file}\" amploffset=[0] amplscale=[1] "
                     "timeoffset=0 timescale=1 timerelative=false amplstep=false)"]
-    return model_lines(osdi, parameters, "postdiode_tia model, PRBS with output noise", sources)
+    return model.deck(osdi, parameters, "postdiode_tia model, PRBS with output noise", sources)
 
 
 def record(osdi, parameters, signal, folder):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tia import model
 from tia.ngspice import Session
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -75,17 +76,7 @@ def compiled(tmp_path_factory):
 
 
 def deck(osdi, parameters, photocurrent_dc=0.0):
-    values = " ".join(f"{name}={value!r}" for name, value in parameters.items())
-    return [
-        "* postdiode_tia model alone",
-        f".model tia postdiode_tia_model {values}",
-        "N1 in ret out outb 0 tia",
-        f"iph in ret dc {photocurrent_dc!r} ac 1",
-        ".control",
-        f"pre_osdi {osdi}",
-        ".endc",
-        ".end",
-    ]
+    return model.deck(osdi, parameters, "postdiode_tia model alone", [f"iph in ret dc {photocurrent_dc!r} ac 1"])
 
 
 @pytest.fixture
