@@ -47,38 +47,38 @@ with junction areas, and `core_wiring` holds the estimated metal between blocks.
 corner they name: the five locked corners, and for the crossing rows the four crossings
 (doc/crossings.rst).
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.25 to 63.74 dBOhm | ss_cold sample 4, ff_hot sample 20 |
-| Transimpedance, crossings | 63.0 to 64.0 dBOhm | 63.32 to 63.72 dBOhm | ss_bcs_cold sample 9, ff_wcs_cold sample 11 |
-| Bandwidth with the bond | at least 1.5 GHz | 1.78 GHz | ss_hot sample 6 |
-| Bandwidth, crossings | at least 1.5 GHz | 1.75 GHz | ss_bcs_hot sample 6 |
-| Peaking with the bond | at most 1.5 dB | 0.95 dB | tt sample 19 |
-| Peaking, crossings | at most 1.5 dB | 1.13 dB | ff_wcs_cold sample 19 |
-| Peaking at every gain code | at most 1.5 dB | 1.14 dB | ff_wcs_cold sample 1 |
-| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 264 nA rms | ss_hot sample 14 |
-| Offset after trim | at most 4 mV | 2.15 mV | ff_hot sample 4 |
-| Offset untrimmed (reported) | none | 8.63 mV | tt sample 14 |
-| Trim converges | 1 | 1 in all 180 samples | every corner and crossing |
-| Power at tt, CML load excluded | at most 7 mW | 2.14 mW | tt |
-| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 96.0% | tt |
-| Bit errors | 0 | 0 | every corner and crossing |
-| Phase margin, signal loop | at least 45 deg | 58.4 deg | ff_wcs_cold |
-| Phase margin, replica loop | at least 45 deg | 59.0 deg | ff_cold |
-| Start-up settling after a 1 us ramp | at most 1000 ns | 392 ns | ss_cold |
-| Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_hot sample 7 |
-| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 46.5 mV | ff_cold sample 6 |
-| Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.23 dB | ss_hot sample 17 |
-| Abidi sizing penalty | at most 0.5 dB | 2.39 dB, unmet | tt |
-| Open-loop gain of tia_stages (extracted) | at least 13 | 17.5 | ss_cold |
-| rf_array switch drift, codes 0, 7, 15 (extracted) | at most 0.5% | 0.07% | ss_cold |
-| Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 3.2% | ff_hot |
-| Model peaking with the bond (the model's own) | at most 1.5 dB | 1.15 dB | ff_wcs_cold |
-| Power-down supply current, en low | at most 5 uA | 0.50 uA | ff_hot |
-| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 791 ns | ff_wcs_cold |
-| Decoder bench, failures and unknown outputs | 0 | 0 in 66049 cases | RTL and mapped gates |
-| Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.354 ns and 0.145 ns | routed decoder |
-| Decoder routing and antenna violations | 0 | 0 | routed decoder |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.25 to 63.74 dBOhm | ss_cold sample 4, ff_hot sample 20 | extracted core |
+| Transimpedance, crossings | 63.0 to 64.0 dBOhm | 63.32 to 63.72 dBOhm | ss_bcs_cold sample 9, ff_wcs_cold sample 11 | extracted core |
+| Bandwidth with the bond | at least 1.5 GHz | 1.78 GHz | ss_hot sample 6 | extracted core |
+| Bandwidth, crossings | at least 1.5 GHz | 1.75 GHz | ss_bcs_hot sample 6 | extracted core |
+| Peaking with the bond | at most 1.5 dB | 0.95 dB | tt sample 19 | extracted core |
+| Peaking, crossings | at most 1.5 dB | 1.13 dB | ff_wcs_cold sample 19 | extracted core |
+| Peaking at every gain code | at most 1.5 dB | 1.14 dB | ff_wcs_cold sample 1 | extracted core |
+| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 264 nA rms | ss_hot sample 14 | extracted core |
+| Offset after trim | at most 4 mV | 2.15 mV | ff_hot sample 4 | extracted core |
+| Offset untrimmed (reported) | none | 8.63 mV | tt sample 14 | extracted core |
+| Trim converges | 1 | 1 in all 180 samples | every corner and crossing | extracted core |
+| Power at tt, CML load excluded | at most 7 mW | 2.14 mW | tt | extracted core |
+| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 96.0% | tt | extracted core |
+| Bit errors | 0 | 0 | every corner and crossing | extracted core |
+| Phase margin, signal loop | at least 45 deg | 58.4 deg | ff_wcs_cold | extracted core |
+| Phase margin, replica loop | at least 45 deg | 59.0 deg | ff_cold | extracted core |
+| Start-up settling after a 1 us ramp | at most 1000 ns | 392 ns | ss_cold | extracted core |
+| Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_cold sample 7 | extracted core |
+| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 46.5 mV | ff_cold sample 6 | extracted core |
+| Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.23 dB | ss_hot sample 17 | extracted core |
+| Abidi sizing penalty | at most 0.5 dB | 2.39 dB, unmet | tt | scaled schematic of the stage, extracted wiring |
+| Open-loop gain of tia_stages (extracted) | at least 13 | 17.5 | ss_cold | extracted cell |
+| rf_array switch drift, codes 0, 7, 15 (extracted) | at most 0.5% | 0.07% | ss_cold | extracted cell |
+| Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 3.2% | ff_hot | model against extracted core |
+| Model peaking with the bond (the model's own) | at most 1.5 dB | 1.15 dB | ff_wcs_cold | model |
+| Power-down supply current, en low | at most 5 uA | 0.50 uA | ff_hot | extracted core |
+| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 791 ns | ff_wcs_cold | extracted core |
+| Decoder bench, failures and unknown outputs | 0 | 0 in 66049 cases | RTL and mapped gates | RTL and Yosys gates (Icarus) |
+| Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.354 ns and 0.145 ns | routed decoder | stock OpenROAD flow |
+| Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow |
 
 The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
 most 1.3 dB, bandwidth at least 1.7 GHz, two gain codes to spare at each end) hold on the extracted core
