@@ -5,13 +5,23 @@ BENCHES := trim power function stability startup sweep headroom model enable log
 DECODER := build/circuit/trim_decoder.spice
 MODEL := build/model/postdiode_tia.osdi
 
-.PHONY: all decoder model layout layout-png typical check test signoff plots tables sweep noise-table sensitivity clean
+.PHONY: all packages decoder model layout layout-png typical check test signoff plots tables sweep noise-table sensitivity clean
 
 all: typical
 
+# the pinned Python packages, installed once for each change of the list
+PACKAGES := build/packages.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@)
+	@touch $@
+
 decoder: $(DECODER)
 
-$(DECODER): rtl/trim_decoder.sv scripts/decoder_netlist.py
+$(DECODER): rtl/trim_decoder.sv scripts/decoder_netlist.py | $(PACKAGES)
 	$(PYTHON) scripts/decoder_netlist.py --out $@
 
 model: $(MODEL)
@@ -21,7 +31,7 @@ $(MODEL): model/postdiode_tia.va
 	openvaf $< -o $@
 
 # tia_stages and rf_array from the kit's PCells
-layout:
+layout: $(PACKAGES)
 	$(PYTHON) layout/draw_core.py --out build/gds
 
 # pictures of the drawn cells for the README
@@ -35,10 +45,10 @@ typical: $(DECODER) $(MODEL) layout
 	done
 
 # CI draws the datasheet's plots from its own run, so a plot that cannot be made fails it
-check: test signoff
+check: $(PACKAGES) test signoff
 	$(PYTHON) scripts/datasheet_plots.py --out build/plots
 
-test: $(DECODER)
+test: $(PACKAGES) $(DECODER)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(DECODER) $(MODEL) layout
@@ -52,11 +62,11 @@ signoff: $(DECODER) $(MODEL) layout
 	done
 
 # the datasheet's plots in doc/, from the last signoff run of signoff/postdiode_tia.toml
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) scripts/datasheet_plots.py --out doc
 
 # gm/ID and gate-capacitance tables that the circuit is sized from
-tables:
+tables: $(PACKAGES)
 	$(PYTHON) scripts/device_tables.py --kind nmos --length 0.13 --vds 0.3
 	$(PYTHON) scripts/device_tables.py --kind pmos --length 0.2 --vds 0.35
 
