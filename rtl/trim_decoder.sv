@@ -4,12 +4,15 @@ module trim_decoder (
     input  logic [3:0] gain,
     input  logic [3:0] offset,
     input  logic       en,
+    input  logic       loop_en,
     output logic [3:0] gon,
     output logic [3:0] goff,
     output logic [2:0] mag,
     output logic       tosig,
     output logic       torep,
-    output logic       enb
+    output logic       enb,
+    output logic       lon,
+    output logic       lonb
 );
 
     // Feedback legs, transmission gate halves
@@ -22,5 +25,9 @@ module trim_decoder (
     assign torep = en & offset[3];
 
     assign enb = ~en;
+
+    // Offset loop mode
+    assign lon  = en & loop_en;
+    assign lonb = ~lon;
 
 endmodule

@@ -23,8 +23,8 @@ LIBERTY = Path("platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 YOSYS_TIMEOUT = 300
 
 PORTS = (
-    "gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en "
-    "gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb"
+    "gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en loop_en "
+    "gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb lon lonb"
 ).split()
 SUPPLIES = ("vdd", "vss")
 KIT_SUPPLIES = ("VDD", "VSS")
