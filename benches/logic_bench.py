@@ -25,12 +25,12 @@ TIMEOUT = 300
 # Counts that a complete run checks
 EXPECTED_CASES = {
     "cases_power_up": 1,
-    "cases_codes": 16 * 16 * 2,
-    "cases_disabled": 4 ** 8,
+    "cases_codes": 16 * 16 * 2 * 2,
+    "cases_disabled": 4 ** 9,
 }
 FIGURES = ("failures", "unknown_outputs")
 SUMMARY = re.compile(r"summary (\w+)(?: (\d+))?")
-MISMATCH = re.compile(r"mismatch \w+ gain=\S+ offset=\S+ en=\S+ outputs=\S+ expected=\S+")
+MISMATCH = re.compile(r"mismatch \w+ gain=\S+ offset=\S+ en=\S+ loop_en=\S+ outputs=\S+ expected=\S+")
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 # The kit's cell models hold timing paths that Icarus skips, with this message
 KIT_MESSAGE = re.compile(r".*/sg13g2_stdcell\.v:\d+: sorry: ifnone with an edge-sensitive path is not supported\.")

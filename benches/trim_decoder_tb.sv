@@ -4,25 +4,29 @@
 
 module trim_decoder_tb;
 
-    localparam int WIDTH = 14;
+    localparam int WIDTH = 16;
     localparam int SHOWN = 10;
 
     logic [3:0] gain;
     logic [3:0] offset;
     logic       en;
+    logic       loop_en;
     wire  [3:0] gon;
     wire  [3:0] goff;
     wire  [2:0] mag;
     wire        tosig;
     wire        torep;
     wire        enb;
+    wire        lon;
+    wire        lonb;
 
     trim_decoder dut (
-        .gain(gain), .offset(offset), .en(en),
-        .gon(gon), .goff(goff), .mag(mag), .tosig(tosig), .torep(torep), .enb(enb)
+        .gain(gain), .offset(offset), .en(en), .loop_en(loop_en),
+        .gon(gon), .goff(goff), .mag(mag), .tosig(tosig), .torep(torep), .enb(enb),
+        .lon(lon), .lonb(lonb)
     );
 
-    wire [WIDTH-1:0] outputs = {gon, goff, mag, tosig, torep, enb};
+    wire [WIDTH-1:0] outputs = {gon, goff, mag, tosig, torep, enb, lon, lonb};
 
     int cases_power_up = 0;
     int cases_codes = 0;
@@ -32,12 +36,12 @@ module trim_decoder_tb;
     int shown = 0;
 
     // Reference model, two-state
-    function automatic logic [WIDTH-1:0] reference(bit [3:0] g, bit [3:0] o, bit e);
+    function automatic logic [WIDTH-1:0] reference(bit [3:0] g, bit [3:0] o, bit e, bit l);
         bit [3:0] on;
         bit [2:0] m;
         on = {4{e}} & ~g;
         m  = e ? o[2:0] : 3'b000;
-        return {on, ~on, m, e & ~o[3], e & o[3], ~e};
+        return {on, ~on, m, e & ~o[3], e & o[3], ~e, e & l, ~(e & l)};
     endfunction
 
     function automatic logic level4(int code);
@@ -51,8 +55,8 @@ module trim_decoder_tb;
 
     task automatic show(string phase);
         if (shown < SHOWN)
-            $display("mismatch %s gain=%b offset=%b en=%b outputs=%b expected=%b",
-                     phase, gain, offset, en, outputs, reference(gain, offset, en));
+            $display("mismatch %s gain=%b offset=%b en=%b loop_en=%b outputs=%b expected=%b",
+                     phase, gain, offset, en, loop_en, outputs, reference(gain, offset, en, loop_en));
         shown++;
     endtask
 
@@ -60,7 +64,7 @@ module trim_decoder_tb;
     task automatic check_defined(string phase);
         logic [WIDTH-1:0] expected;
         #1;
-        expected = reference(gain, offset, en);
+        expected = reference(gain, offset, en, loop_en);
         if ($isunknown(outputs))
             unknown_outputs++;
         if (outputs !== expected) begin
@@ -69,12 +73,12 @@ module trim_decoder_tb;
         end
     endtask
 
-    // Enable low, buses possibly undefined: every output known and equal to the reference
+    // Enable low, other inputs possibly undefined: every output known and equal to the reference
     task automatic check_disabled();
         logic [WIDTH-1:0] expected;
         bit wrong;
         #1;
-        expected = reference(4'b0000, 4'b0000, 1'b0);
+        expected = reference(4'b0000, 4'b0000, 1'b0, 1'b0);
         wrong = 0;
         for (int index = 0; index < WIDTH; index++)
             if (!$isunknown(outputs[index]) && outputs[index] !== expected[index])
@@ -95,27 +99,31 @@ module trim_decoder_tb;
         gain = 4'b0000;
         offset = 4'b0000;
         en = 1'b1;
+        loop_en = 1'b0;
         check_defined("power_up");
         cases_power_up++;
 
-        // Every gain code, offset code and enable state
-        for (int enable = 0; enable < 2; enable++)
-            for (int g = 0; g < 16; g++)
-                for (int o = 0; o < 16; o++) begin
-                    gain = g[3:0];
-                    offset = o[3:0];
-                    en = enable[0];
-                    check_defined("code");
-                    cases_codes++;
-                end
+        // Every gain code, offset code, enable and loop enable state
+        for (int loop = 0; loop < 2; loop++)
+            for (int enable = 0; enable < 2; enable++)
+                for (int g = 0; g < 16; g++)
+                    for (int o = 0; o < 16; o++) begin
+                        gain = g[3:0];
+                        offset = o[3:0];
+                        en = enable[0];
+                        loop_en = loop[0];
+                        check_defined("code");
+                        cases_codes++;
+                    end
 
-        // Enable low with every bus bit at 0, 1, x or z
+        // Enable low with every bus bit and loop_en at 0, 1, x or z
         en = 1'b0;
-        for (int code = 0; code < 65536; code++) begin
+        for (int code = 0; code < 4 ** 9; code++) begin
             for (int index = 0; index < 4; index++) begin
                 gain[index] = level4((code >> (2 * index)) & 3);
                 offset[index] = level4((code >> (2 * index + 8)) & 3);
             end
+            loop_en = level4((code >> 16) & 3);
             check_disabled();
             cases_disabled++;
         end

@@ -19,7 +19,7 @@ def test_known_transcript():
     result = logic_bench.parse_transcript(TRANSCRIPT)
     assert result["failures"] == 3
     assert result["unknown_outputs"] == 2
-    assert result["cases"] == 1 + 512 + 65536
+    assert result["cases"] == 1 + 1024 + 262144
     assert len(result["mismatches"]) == 4
 
 
@@ -29,12 +29,13 @@ GARBLED = {
     "missing failures": ("summary failures 3\n", "", "no failures"),
     "missing unknown outputs": ("summary unknown_outputs 2\n", "", "no unknown_outputs"),
     "missing end": ("summary end\n", "", "no end"),
-    "short sweep": ("summary cases_disabled 65536", "summary cases_disabled 1024", "expected 65536"),
+    "short sweep": ("summary cases_disabled 262144", "summary cases_disabled 65536", "expected 262144"),
     "count twice": ("summary failures 3\n", "summary failures 3\nsummary failures 0\n", "given twice"),
     "summary after end": ("summary end\n", "summary end\nsummary failures 0\n", "after its end"),
     "unknown summary": ("summary end\n", "summary skipped 5\nsummary end\n", "unknown summary skipped"),
+    "mismatch without loop_en": ("en=0 loop_en=z ", "en=0 ", "cannot parse"),
     "simulator message": ("summary end\n", "summary end\nVCD warning: no such scope\n", "cannot parse"),
-    "no finish": ("benches/trim_decoder_tb.sv:129: $finish called at 6605000 (10ps)\n", "", "$finish"),
+    "no finish": ("benches/trim_decoder_tb.sv:137: $finish called at 26317000 (10ps)\n", "", "$finish"),
 }
 
 
