@@ -1,9 +1,9 @@
 # Trim decoder: combinational, timed from its input ports to its output ports.
 #
-# The trim buses (gain, offset) and en are static in operation: a tester or the
-# chip's register file writes them and holds them. The only timing that matters
-# is that a new code reaches the switches within one cycle of the register file's
-# clock, taken as 100 MHz at most, so a virtual clock of 10 ns stands for it.
+# The trim buses (gain, offset), en and loop_en are static in operation: a tester
+# or the chip's register file writes them and holds them. The only timing that
+# matters is that a new code reaches the switches within one cycle of the register
+# file's clock, taken as 100 MHz at most, so a virtual clock of 10 ns stands for it.
 # The register's clock-to-output and the wiring across the chip take 30% of the
 # cycle before the inputs, and the wiring to the switches 20% after the outputs,
 # which leaves the decoder half the cycle.
