@@ -7,6 +7,8 @@ from tia import measure
 from tia.trim import Measurement
 
 LOW_SUPPLY = 1.08
+# Zt at these points shows the low-frequency response; 100 kHz stands for DC
+SPOT_FREQUENCIES = (("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7), ("100mhz", 1e8), ("1ghz", 1e9))
 
 
 def main():
@@ -32,6 +34,9 @@ def main():
     session.close()
 
     report("zt_dbohm", measure.to_dbohm(zmid), 5)
+    for label, frequency in SPOT_FREQUENCIES:
+        report(f"zt_{label}_ohm", measure.magnitude_at(freq, zt, frequency), 5)
+    report("zt_dc_over_band", measure.magnitude_at(freq, zt, SPOT_FREQUENCIES[0][1]) / zmid, 5)
     report("bw_ghz", measure.bandwidth(freq, zt, zmid) / 1e9)
     report("peaking_db", measure.peaking_db(freq, zt, zmid))
     report("noise_na", noise * 1e9)

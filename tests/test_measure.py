@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tia.measure import (bandwidth, eye, input_noise, integrated_noise, loop_gain_tian, midband,
-                         peaking_db, phase_margin, prbs7, to_dbohm)
+from tia.measure import (bandwidth, eye, input_noise, integrated_noise, loop_gain_tian, magnitude_at,
+                         midband, peaking_db, phase_margin, prbs7, to_dbohm)
 from tools import ngspice
 from tia.readout import check_log, read_table
 
@@ -65,6 +65,15 @@ def test_midband_of_two_pole_response():
 def test_midband_rejects_bad_data(freq, magnitude, f_mid):
     with pytest.raises(ValueError):
         midband(freq, magnitude, f_mid)
+
+
+def test_magnitude_at_interpolates_and_rejects_points_outside():
+    freq = [1e5, 1e7, 1e9]
+    assert magnitude_at(freq, [1500.0, 1520.0, 1800.0], 1e6) == pytest.approx(1510.0, rel=1e-12)
+    assert magnitude_at(freq, [1500.0, 1520.0, 1800.0], 1e5) == 1500.0
+    for frequency in (1e4, 2e9, float("nan")):
+        with pytest.raises(ValueError):
+            magnitude_at(freq, [1500.0, 1520.0, 1800.0], frequency)
 
 
 # Bandwidth

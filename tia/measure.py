@@ -103,6 +103,13 @@ def _at(freq, values, frequency):
 
 # Frequency response
 
+def magnitude_at(freq, magnitude, frequency):
+    """The magnitude at one frequency, linear in log f between points."""
+    freq, magnitude = _magnitude_spectrum(freq, magnitude)
+    frequency = _inside(freq, frequency, "frequency")
+    return _at(freq, magnitude, frequency)
+
+
 def midband(freq, magnitude, f_mid=10e6):
     freq, magnitude = _magnitude_spectrum(freq, magnitude)
     f_mid = _inside(freq, f_mid, "f_mid")
