@@ -14,9 +14,17 @@ XMD2 vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMB2 pd vbn vss vss sg13_lv_nmos w=15u l=2u
 XMBP pd pd vdd vdd sg13_lv_pmos w=5u l=0.2u
 
-* vbp low-pass, 20 kOhm and 1 pF, 8 MHz, to the supply
-XRP pd vbp vss rppd w=0.5u l=39u
+* vbp low-pass to the supply, 11 pF behind 0.5 kOhm and the diode's 2.1 kOhm, 5 MHz.
+* Above the corner only the capacitance holds vbp, and the load's Cgd puts Cgd/C of out on it:
+* the load then acts partly as a diode and Zt falls. With 1 pF that was 2.5%, most of a 36 Ohm
+* step in out from 1 to 100 MHz at tt; with 11 pF it is 0.3%.
+XRP pd vbp vss rppd w=0.5u l=1u
+* two squares: the diode sets most of the corner, and more resistance slows the wake-up
 XCP vbp vdd cap_cmim w=25.8u l=25.8u
+* 1 pF, over the MOS capacitor
+XCM vdd vbp vdd vdd sg13_lv_pmos w=1600u l=0.5u ng=320
+* 9.2 to 10 pF at the load's Vsg of 0.62 to 0.71 V; short fingers for little channel resistance
+* and noise. In power-down it sits at Vsg = 0 and holds a third of that, so wake-up moves less charge.
 XMD3 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Cascode bias: a copy of the cascode (XMC2, diode) over a copy of M1 in triode (XMC1A/B).

@@ -55,8 +55,9 @@ XCC2 out s2 cap_cmim w=1.145u l=1.145u
 XCI1 s1 in cap_cmim w=1.145u l=1.145u
 
 * damping across the array
-XCF out in cap_cmim w=2.1u l=2.1u
-* 7.0 fF, set on the extracted core, where the layout adds about 2 fF from out to in; the taps
-* take about 2.3 fF off, so the array shows under 5 fF at 1.5 GHz on the schematic
+XCF out in cap_cmim w=2.9u l=2.9u
+* 13.1 fF, set on the extracted core with vbp held over the band: the load no longer acts partly
+* as a diode above 5 MHz, and the loop lost that damping. 7.0 fF had peaking 1.8 dB at ff_wcs_cold.
+* The layout adds about 2 fF from out to in; the taps take about 2.3 fF off.
 
 .ends rf_array

@@ -327,7 +327,7 @@ def draw_rf_array():
     SWITCHES = {3: (3.2, 0.13, 1), 2: (1.6, 0.13, 1), 1: (4.5, 0.13, 2), 0: (1.88, 0.13, 2)}  # PMOS on leg k: w, l, fingers
     # cap_cmim: top-plate net, bottom-plate net, side. 1.145 um, not the kit's minimum of
     # 1.14, because MIM.f asks for 1.30 um2 and 1.14 um squared is 1.2996
-    CAPS = [("out", "in", 2.1), ("out", "s3", 1.145), ("out", "s2", 1.145), ("s1", "in", 1.145)]
+    CAPS = [("out", "in", 2.9), ("out", "s3", 1.145), ("out", "s2", 1.145), ("s1", "in", 1.145)]
     # Floor plan: the units left to right as (net at the top end, net at the bottom end).
     # Neighbours that share an end net are joined there in Metal1; out and in run on tracks
     # above the array, the switches sit above those (the input end), the caps above the switches.
