@@ -40,13 +40,19 @@ R0 = 1500.0
 # Midband
 
 def test_midband_interpolates_in_log_frequency():
-    assert midband([1e6, 1e8], [100.0, 300.0]) == pytest.approx(200.0, rel=1e-12)
-    assert midband([1e6, 1e8], [300.0, 100.0]) == pytest.approx(200.0, rel=1e-12)
+    assert midband([1e6, 1e8], [100.0, 300.0], f_mid=1e7) == pytest.approx(200.0, rel=1e-12)
+    assert midband([1e6, 1e8], [300.0, 100.0], f_mid=1e7) == pytest.approx(200.0, rel=1e-12)
     assert midband([1e6, 1e9], [100.0, 400.0], f_mid=1e8) == pytest.approx(300.0, rel=1e-12)
 
 
 def test_midband_of_two_pole_response():
-    assert midband(FREQ, two_pole(FREQ, R0, 2e9, 1 / math.sqrt(2))) == pytest.approx(R0, rel=1e-6)
+    # a 2 GHz Butterworth response is 3e-6 below R0 at 100 MHz
+    assert midband(FREQ, two_pole(FREQ, R0, 2e9, 1 / math.sqrt(2))) == pytest.approx(R0, rel=1e-5)
+
+
+def test_midband_is_read_at_100_mhz():
+    freq = [1e6, 1e7, 1e8, 1e9]
+    assert midband(freq, [1527.0, 1521.0, 1515.0, 1700.0]) == 1515.0
 
 
 @pytest.mark.parametrize("freq, magnitude, f_mid", [

@@ -10,6 +10,9 @@ import operator
 import numpy as np
 
 SAMPLES_PER_BIT = 64
+# Midband frequency: Zt is flattest here, between the cascode-bias doublet below and the rise
+# towards the closed-loop peak above. The tester trims the DC Zt; the signal sees this one.
+F_MID = 100e6
 LATENCY_LIMIT_BITS = 4
 MINIMUM_COMPARED_BITS = 20
 
@@ -110,13 +113,13 @@ def magnitude_at(freq, magnitude, frequency):
     return _at(freq, magnitude, frequency)
 
 
-def midband(freq, magnitude, f_mid=10e6):
+def midband(freq, magnitude, f_mid=F_MID):
     freq, magnitude = _magnitude_spectrum(freq, magnitude)
     f_mid = _inside(freq, f_mid, "f_mid")
     return _at(freq, magnitude, f_mid)
 
 
-def bandwidth(freq, magnitude, midband_value, f_mid=10e6):
+def bandwidth(freq, magnitude, midband_value, f_mid=F_MID):
     """First frequency above f_mid where the magnitude falls 3 dB below midband."""
     freq, magnitude = _magnitude_spectrum(freq, magnitude)
     reference = _positive(midband_value, "midband value")
@@ -138,7 +141,7 @@ def bandwidth(freq, magnitude, midband_value, f_mid=10e6):
     return math.exp(low + fraction * (high - low))
 
 
-def peaking_db(freq, magnitude, midband_value, f_mid=10e6):
+def peaking_db(freq, magnitude, midband_value, f_mid=F_MID):
     freq, magnitude = _magnitude_spectrum(freq, magnitude)
     reference = _positive(midband_value, "midband value")
     f_mid = _inside(freq, f_mid, "f_mid")
