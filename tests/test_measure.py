@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tia.measure import (bandwidth, eye, input_noise, integrated_noise, loop_gain_tian, midband,
-                         peaking_db, phase_margin, prbs7, to_dbohm)
+from tia.measure import (bandwidth, eye, input_noise, integrated_noise, loop_gain_tian, magnitude_at,
+                         midband, peaking_db, phase_margin, prbs7, to_dbohm)
 from tools import ngspice
 from tia.readout import check_log, read_table
 
@@ -40,13 +40,19 @@ R0 = 1500.0
 # Midband
 
 def test_midband_interpolates_in_log_frequency():
-    assert midband([1e6, 1e8], [100.0, 300.0]) == pytest.approx(200.0, rel=1e-12)
-    assert midband([1e6, 1e8], [300.0, 100.0]) == pytest.approx(200.0, rel=1e-12)
+    assert midband([1e6, 1e8], [100.0, 300.0], f_mid=1e7) == pytest.approx(200.0, rel=1e-12)
+    assert midband([1e6, 1e8], [300.0, 100.0], f_mid=1e7) == pytest.approx(200.0, rel=1e-12)
     assert midband([1e6, 1e9], [100.0, 400.0], f_mid=1e8) == pytest.approx(300.0, rel=1e-12)
 
 
 def test_midband_of_two_pole_response():
-    assert midband(FREQ, two_pole(FREQ, R0, 2e9, 1 / math.sqrt(2))) == pytest.approx(R0, rel=1e-6)
+    # a 2 GHz Butterworth response is 3e-6 below R0 at 100 MHz
+    assert midband(FREQ, two_pole(FREQ, R0, 2e9, 1 / math.sqrt(2))) == pytest.approx(R0, rel=1e-5)
+
+
+def test_midband_is_read_at_100_mhz():
+    freq = [1e6, 1e7, 1e8, 1e9]
+    assert midband(freq, [1527.0, 1521.0, 1515.0, 1700.0]) == 1515.0
 
 
 @pytest.mark.parametrize("freq, magnitude, f_mid", [
@@ -65,6 +71,15 @@ def test_midband_of_two_pole_response():
 def test_midband_rejects_bad_data(freq, magnitude, f_mid):
     with pytest.raises(ValueError):
         midband(freq, magnitude, f_mid)
+
+
+def test_magnitude_at_interpolates_and_rejects_points_outside():
+    freq = [1e5, 1e7, 1e9]
+    assert magnitude_at(freq, [1500.0, 1520.0, 1800.0], 1e6) == pytest.approx(1510.0, rel=1e-12)
+    assert magnitude_at(freq, [1500.0, 1520.0, 1800.0], 1e5) == 1500.0
+    for frequency in (1e4, 2e9, float("nan")):
+        with pytest.raises(ValueError):
+            magnitude_at(freq, [1500.0, 1520.0, 1800.0], frequency)
 
 
 # Bandwidth
