@@ -86,12 +86,13 @@ def with_schematic(cells, name, schematic, wiring_scale=1.0):
     return cells[:found.start()] + "\n".join([header, *body]) + cells[found.end():]
 
 
-def netlist_lines(corner, extra=(), cells=None):
-    """The whole circuit on its harness; `cells` replaces the cells file (a scaled copy)."""
+def netlist_lines(corner, extra=(), cells=None, top=None):
+    """The whole circuit on its harness; `cells` replaces the cells file (a scaled copy), `top`
+    the top level (a probed copy)."""
     lines = [f"* postdiode_tia whole circuit at {corner.name}",
              f".include {corner.header}",
              f".include {cells or corner.netlist}"]
-    lines.append(f".include {ROOT / 'circuit' / 'postdiode_tia.spice'}")
+    lines.append(f".include {top or ROOT / 'circuit' / 'postdiode_tia.spice'}")
     lines += [f".include {ROOT / 'benches' / name}" for name in ("supply.inc", "harness.inc", "photodiode.inc")]
     lines += list(extra)
     lines += compact_models()
@@ -99,9 +100,9 @@ def netlist_lines(corner, extra=(), cells=None):
     return lines
 
 
-def open_trimmed(corner, extra=(), cells=None):
+def open_trimmed(corner, extra=(), cells=None, top=None):
     """Trim at 27 C and 1.2 V, then hold the codes at the corner's own conditions."""
-    session = Session(netlist_lines(corner, extra, cells), corner.folder)
+    session = Session(netlist_lines(corner, extra, cells, top), corner.folder)
     tester = SimulatedTester(session)
     result = trim(tester)
 

@@ -16,8 +16,9 @@ xreplica outr inr outb 0 replica_rf
 xwiring in out inr outr 0 core_wiring
 xdac in inr vbn tosig torep mag2 mag1 mag0 0 offset_dac
 xbias ibias en enb vbp vcas vbn vdd 0 bias_mirror
-xdecoder gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en
-+ gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb vdd 0 trim_decoder
+xloop out outb in inr lon lonb vbn vdd 0 offset_loop
+xdecoder gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en loop_en
++ gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb lon lonb vdd 0 trim_decoder
 
 * trim pins through 1 kOhm; offset code 0
 vgain gain_drive 0 dc 0
@@ -32,6 +33,9 @@ roffset1 offset_drive offset1 1k
 roffset0 offset_drive offset0 1k
 ven en_drive 0 dc {vdd}
 ren en_drive en 1k
+* offset loop off
+vloop_en loop_en_drive 0 dc 0
+rloop_en loop_en_drive loop_en 1k
 
 * post-amplifier input pair
 vcml vddcml 0 dc {vdd}

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tia.measure import (bandwidth, eye, input_noise, integrated_noise, loop_gain_tian, magnitude_at,
-                         midband, peaking_db, phase_margin, prbs7, to_dbohm)
+from tia.measure import (bandwidth, eye, input_noise, integrated_noise, loop_gain_tian, low_corner,
+                         magnitude_at, midband, peaking_db, phase_margin, prbs7, to_dbohm)
 from tools import ngspice
 from tia.readout import check_log, read_table
 
@@ -137,6 +137,67 @@ def test_bandwidth_rejects_bad_midband_value():
     for value in (0.0, -R0, float("nan")):
         with pytest.raises(ValueError):
             bandwidth(FREQ, magnitude, value)
+
+
+# Low-frequency corner
+
+LOW_FREQ = np.logspace(2, 10, 801)
+
+
+def high_pass(freq, r0, corner, order=1):
+    ratio = freq / corner
+    return np.abs(r0 * (1j * ratio / (1 + 1j * ratio)) ** order)
+
+
+def test_low_corner_of_first_order_high_pass_is_its_pole():
+    magnitude = high_pass(LOW_FREQ, R0, 80e3)
+    assert low_corner(LOW_FREQ, magnitude, R0) == pytest.approx(80e3, rel=2e-3)
+
+
+def test_low_corner_tells_a_factor_of_two():
+    magnitude = high_pass(LOW_FREQ, R0, 160e3)
+    assert low_corner(LOW_FREQ, magnitude, R0) == pytest.approx(160e3, rel=2e-3)
+
+
+def test_low_corner_of_second_order_high_pass():
+    expected = 80e3 / math.sqrt(math.sqrt(2) - 1)
+    magnitude = high_pass(LOW_FREQ, R0, 80e3, order=2)
+    assert low_corner(LOW_FREQ, magnitude, R0) == pytest.approx(expected, rel=2e-3)
+
+
+def test_low_corner_takes_the_fall_nearest_midband():
+    # band-pass with a dip at 1 MHz: the corner is the dip's edge, not the 10 kHz roll-off
+    freq = np.array([1e3, 1e4, 1e5, 1e6, 2e6, 4e6, 1e7])
+    levels = np.array([-20.0, 0.0, 0.0, -6.0, 0.0, 0.0, 0.0])
+    expected = 2e6 * (1e6 / 2e6) ** ((20 * math.log10(math.sqrt(2))) / 6)
+    assert low_corner(freq, R0 * 10 ** (levels / 20), R0, f_mid=1e7) == pytest.approx(expected, rel=1e-9)
+
+
+def test_low_corner_ignores_the_high_frequency_roll_off():
+    magnitude = high_pass(LOW_FREQ, R0, 80e3) * two_pole(LOW_FREQ, 1.0, 2e6, 1 / math.sqrt(2))
+    corner = low_corner(LOW_FREQ, magnitude, R0, f_mid=300e3)
+    assert corner < 300e3
+    assert bandwidth(LOW_FREQ, magnitude, R0, f_mid=300e3) > 300e3
+
+
+def test_low_corner_fails_when_magnitude_never_falls():
+    with pytest.raises(ValueError, match="does not fall"):
+        low_corner(LOW_FREQ, np.full(LOW_FREQ.size, R0), R0)
+
+
+def test_low_corner_fails_when_midband_is_already_low():
+    with pytest.raises(ValueError, match="already"):
+        low_corner(LOW_FREQ, high_pass(LOW_FREQ, R0, 80e3), 2 * R0)
+
+
+@pytest.mark.parametrize("freq, magnitude", [
+    ([1e3, 1e7, 1e5], [1.0, 1.0, 1.0]),
+    ([1e3, 1e5, 1e7], [1.0, float("nan"), 1.0]),
+    ([1e3, 1e5], [1.0]),
+])
+def test_low_corner_rejects_bad_data(freq, magnitude):
+    with pytest.raises(ValueError):
+        low_corner(freq, magnitude, 1.0, f_mid=5e4)
 
 
 # Peaking

@@ -306,6 +306,17 @@ def test_pins_follow_the_supply(standin):
     assert (high - low) / 20e-6 == pytest.approx(STANDIN_LOOP / (14.4e-6 * 40.6), rel=1e-6)
 
 
+def test_high_pins_follow_the_codes(standin):
+    tester = instrument.SimulatedTester(standin)
+    tester.set_conditions(27, 1.2)
+    tester.set_gain_code(5)
+    tester.set_offset_code(9)
+    assert sorted(tester.high_pins()) == ["vgain0", "vgain2", "voffset0", "voffset3"]
+    tester.set_enable(True)
+    tester.set_gain_code(10)
+    assert sorted(tester.high_pins()) == ["ven", "vgain1", "vgain3", "voffset0", "voffset3"]
+
+
 def test_simulated_tester_needs_conditions_and_its_loads(standin, request):
     tester = instrument.SimulatedTester(standin)
     with pytest.raises(RuntimeError, match="set_conditions"):

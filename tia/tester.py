@@ -123,14 +123,21 @@ class SimulatedTester(Tester):
         plot = self.session.run("op")
         return plot.scalar("out") - plot.scalar("outb")
 
-    def _drive_pins(self):
-        # Pins follow the supply, so they are driven again whenever it changes.
-        if self.supply is None:
-            return
+    def high_pins(self):
+        """The pin drivers now driven high, so that a bench can ramp them with the supply."""
+        return [pin for pin, high in self._levels().items() if high]
+
+    def _levels(self):
         levels = {ENABLE_PIN: self.enabled}
         for bit in range(4):
             levels[GAIN_PINS[bit]] = bool(self.gain_code >> bit & 1)
             levels[OFFSET_PINS[bit]] = bool(self.offset_code >> bit & 1)
-        for pin, high in levels.items():
+        return levels
+
+    def _drive_pins(self):
+        # Pins follow the supply, so they are driven again whenever it changes.
+        if self.supply is None:
+            return
+        for pin, high in self._levels().items():
             volts = self.supply if high else 0.0
             self.session.alter(f"{pin} dc={volts!r}")

@@ -1,0 +1,96 @@
+* offset_loop: automatic offset loop, feeds in with the average photocurrent
+.subckt offset_loop out outb in inr lon lonb vbn vdd vss
+
+* loop bias, 4.2 uA from the 50 uA diode; lon low pulls pb to vdd and every source off
+XMLB lb vbn vss vss sg13_lv_nmos w=1u l=2u
+XMLE pb lon lb vss sg13_lv_nmos w=1u l=0.13u
+XMLD pb pb vdd vdd sg13_lv_pmos w=4u l=2u
+XMLU pb lon vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* sense low-pass, 1 MOhm and 3 pF, the same as the integrator's input network
+* With the same RC on the amplifier's other input, the integrator's zero cancels and the loop
+* integrates out - outb alone; without it the proportional path (gain near 2) sets a crossover
+* near 400 kHz.
+XRS1 out rs1 vss rhigh w=0.5u l=46u
+XRS2 rs1 rs2 vss rhigh w=0.5u l=46u
+XRS3 rs2 rs3 vss rhigh w=0.5u l=46u
+XRS4 rs3 rs4 vss rhigh w=0.5u l=46u
+XRS5 rs4 rs5 vss rhigh w=0.5u l=46u
+XRS6 rs5 rs6 vss rhigh w=0.5u l=46u
+XRS7 rs6 rs7 vss rhigh w=0.5u l=46u
+XRS8 rs7 sense vss rhigh w=0.5u l=46u
+XCS sense vss cap_cmim w=44.7u l=44.7u
+* About 3 fF of the resistor shows on out at 1.5 GHz.
+* precharge: while the loop wakes, out reaches the sense node directly, so the start does not wait
+* for its 3.3 us; with the loop off both switches are open and out carries only a drain
+XPA out lonb pa vdd sg13_lv_pmos w=1u l=0.13u
+XPB pa run sense vdd sg13_lv_pmos w=1u l=0.13u
+
+* integrator: 1 MOhm and 3 pF, 3 us; R_int from outb through a switch that closes on release
+XTON outb run ri vss sg13_lv_nmos w=0.5u l=0.13u
+XTOP outb hold ri vdd sg13_lv_pmos w=0.5u l=0.13u
+XRI1 ri ri1 vss rhigh w=0.5u l=46u
+XRI2 ri1 ri2 vss rhigh w=0.5u l=46u
+XRI3 ri2 ri3 vss rhigh w=0.5u l=46u
+XRI4 ri3 ri4 vss rhigh w=0.5u l=46u
+XRI5 ri4 ri5 vss rhigh w=0.5u l=46u
+XRI6 ri5 ri6 vss rhigh w=0.5u l=46u
+XRI7 ri6 ri7 vss rhigh w=0.5u l=46u
+XRI8 ri7 x vss rhigh w=0.5u l=46u
+XCI x s cap_cmim w=44.7u l=44.7u
+* reset: x follows the sense node while held, so the integrator starts balanced
+XRSN x hold sense vss sg13_lv_nmos w=0.5u l=0.13u
+XRSP x run sense vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* sense amplifier, two stages, 4.2 uA tail and 4.2 uA second stage; its output drives the follower
+* The kit's NMOS keeps only about 2 V of Early voltage even at 2 um, so one stage gives a gain near
+* 60 and the loop would hold out - outb several millivolts off over its range; two stages give
+* about 2000.
+XMT tail0 vbn vss vss sg13_lv_nmos w=1u l=2u
+XMTE tail lon tail0 vss sg13_lv_nmos w=1u l=0.13u
+XMA da sense tail vss sg13_lv_nmos w=12u l=6u ng=2
+XMB o1 x tail vss sg13_lv_nmos w=12u l=6u ng=2
+* pair near weak inversion, 72 um2 each for about 0.6 mV of offset
+XLA da da vdd vdd sg13_lv_pmos w=16u l=8u ng=2
+XLB o1 da vdd vdd sg13_lv_pmos w=16u l=8u ng=2
+* loads long for matching, wide enough that the pair keeps 0.18 V at ss_cold
+XM2 g o1 vdd vdd sg13_lv_pmos w=32u l=8u ng=4
+* the loads' current density, so o1 sits at da and the first stage has no systematic offset
+XL2 g vbn vss vss sg13_lv_nmos w=1u l=2u
+XCM g o1 cap_cmim w=14.9u l=14.9u
+* Miller capacitor, 0.33 pF
+
+* V-to-I: the local loop forces s onto the integrator through the source's own mirror input
+* The amplifier drives the mirror's gate, so the mirror input is the common-source stage of the
+* local loop and the source keeps 0.5 V of headroom at ss_cold; a follower under a diode did not fit.
+XMP1 s g vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+XRV s vss vss rppd w=1u l=24u
+* 6.4 kOhm: 62.5 uA at 0.4 V, 500 uA out of the source
+XHG g run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* source, 1 to 8 of the mirror input, with a two-stage 1 MHz filter on its gate
+XRM1 g m1 vss rhigh w=0.5u l=59u
+XCM1 m1 vdd cap_cmim w=25.8u l=25.8u
+XRM2 m1 gs vss rhigh w=0.5u l=59u
+XCM2 gs vdd cap_cmim w=25.8u l=25.8u
+XMS in gs vdd vdd sg13_lv_pmos w=32u l=0.3u ng=16
+* 450 uA with 0.38 V across it at ss_cold; 15 fF on in with its gate held by the filter
+XHS gs run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* standing current into inr, 3.7 uA, so the loop also corrects an offset of the other sign
+XMST inr pb vdd vdd sg13_lv_pmos w=3.5u l=2u
+
+* release timer: 0.26 uA out of 1 pF, about 2.3 us, only once the bias is up
+* t sits at vdd while lon is low and follows a supply ramp through its capacitor to vdd; the sink
+* runs from vbn, so the hold lasts until the bias is up. Released, t rests at vss, which keeps the
+* operating point of the closed loop easy to find.
+XTP t lon vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XTC t vdd cap_cmim w=25.8u l=25.8u
+XTS t vbn td vss sg13_lv_nmos w=0.5u l=16u
+XTE td lon vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1P run t vdd vdd sg13_lv_pmos w=0.5u l=1u
+XI1N run t vss vss sg13_lv_nmos w=0.5u l=1u
+XI2P hold run vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2N hold run vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+.ends offset_loop
