@@ -1,4 +1,6 @@
 * offset_loop: automatic offset loop, feeds in with the average photocurrent
+* Senses out - outb through a slow low-pass, integrates it, and drives a PMOS source into in
+* through a linear V-to-I stage. lon low holds the integrator reset and the source off.
 .subckt offset_loop out outb in inr lon lonb vbn vdd vss
 
 * loop bias, 4.2 uA from the 50 uA diode; lon low pulls pb to vdd and every source off
@@ -7,10 +9,10 @@ XMLE pb lon lb vss sg13_lv_nmos w=1u l=0.13u
 XMLD pb pb vdd vdd sg13_lv_pmos w=4u l=2u
 XMLU pb lon vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* sense low-pass, 1 MOhm and 3 pF, the same as the integrator's input network
+* sense low-pass, 1.09 MOhm and 3 pF, the same as the integrator's input network
 * With the same RC on the amplifier's other input, the integrator's zero cancels and the loop
 * integrates out - outb alone; without it the proportional path (gain near 2) sets a crossover
-* near 400 kHz.
+* near 400 kHz. About 3 fF of the first segment shows on out at 1.5 GHz.
 XRS1 out rs1 vss rhigh w=0.5u l=46u
 XRS2 rs1 rs2 vss rhigh w=0.5u l=46u
 XRS3 rs2 rs3 vss rhigh w=0.5u l=46u
@@ -20,13 +22,12 @@ XRS6 rs5 rs6 vss rhigh w=0.5u l=46u
 XRS7 rs6 rs7 vss rhigh w=0.5u l=46u
 XRS8 rs7 sense vss rhigh w=0.5u l=46u
 XCS sense vss cap_cmim w=44.7u l=44.7u
-* About 3 fF of the resistor shows on out at 1.5 GHz.
-* precharge: while the loop wakes, out reaches the sense node directly, so the start does not wait
-* for its 3.3 us; with the loop off both switches are open and out carries only a drain
+* precharge: while held with lon high, out reaches the sense node directly, so the release does
+* not wait 3.3 us for the low-pass; with the loop off XPA is open and out carries only its drain
 XPA out lonb pa vdd sg13_lv_pmos w=1u l=0.13u
 XPB pa run sense vdd sg13_lv_pmos w=1u l=0.13u
 
-* integrator: 1 MOhm and 3 pF, 3 us; R_int from outb through a switch that closes on release
+* integrator: 1.09 MOhm and 3 pF from outb, through a switch that closes on release
 XTON outb run ri vss sg13_lv_nmos w=0.5u l=0.13u
 XTOP outb hold ri vdd sg13_lv_pmos w=0.5u l=0.13u
 XRI1 ri ri1 vss rhigh w=0.5u l=46u
@@ -38,15 +39,17 @@ XRI6 ri5 ri6 vss rhigh w=0.5u l=46u
 XRI7 ri6 ri7 vss rhigh w=0.5u l=46u
 XRI8 ri7 x vss rhigh w=0.5u l=46u
 XCI x s cap_cmim w=44.7u l=44.7u
+* The integrator's output is the V-to-I node s, which only spans the source's range: 0 V with
+* the source off to about 0.5 V at full scale. It cannot wind up past either end.
 * reset: x follows the sense node while held, so the integrator starts balanced
 XRSN x hold sense vss sg13_lv_nmos w=0.5u l=0.13u
 XRSP x run sense vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* sense amplifier, two stages, 4.2 uA tail and 4.2 uA second stage; its output drives the follower
+* sense amplifier, two stages, 8.4 uA tail and 8.4 uA second stage
 * The kit's NMOS keeps only about 2 V of Early voltage even at 2 um, so one stage gives a gain near
 * 60 and the loop would hold out - outb several millivolts off over its range; two stages give
-* about 2000.
-XMT tail0 vbn vss vss sg13_lv_nmos w=1u l=2u
+* about 2000. Twice the first design's current: its loads and pair gave a third of the loop's noise.
+XMT tail0 vbn vss vss sg13_lv_nmos w=2u l=2u
 XMTE tail lon tail0 vss sg13_lv_nmos w=1u l=0.13u
 XMA da sense tail vss sg13_lv_nmos w=12u l=6u ng=2
 XMB o1 x tail vss sg13_lv_nmos w=12u l=6u ng=2
@@ -56,16 +59,26 @@ XLB o1 da vdd vdd sg13_lv_pmos w=16u l=8u ng=2
 * loads long for matching, wide enough that the pair keeps 0.18 V at ss_cold
 XM2 g o1 vdd vdd sg13_lv_pmos w=32u l=8u ng=4
 * the loads' current density, so o1 sits at da and the first stage has no systematic offset
-XL2 g vbn vss vss sg13_lv_nmos w=1u l=2u
-XCM g o1 cap_cmim w=14.9u l=14.9u
-* Miller capacitor, 0.33 pF
+XL2 g vbn l2 vss sg13_lv_nmos w=2u l=2u
+XL2E l2 lon vss vss sg13_lv_nmos w=1u l=0.13u
+XCM g o1 cap_cmim w=21u l=21u
+* Miller capacitor, 0.66 pF: the local loop through XMP1 has 100 times more gain at full scale
+* than in the dark, and with 0.33 pF it broke into a relaxation cycle after a step down at ss_cold
 
 * V-to-I: the local loop forces s onto the integrator through the source's own mirror input
 * The amplifier drives the mirror's gate, so the mirror input is the common-source stage of the
 * local loop and the source keeps 0.5 V of headroom at ss_cold; a follower under a diode did not fit.
 XMP1 s g vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
-XRV s vss vss rppd w=1u l=24u
-* 6.4 kOhm: 62.5 uA at 0.4 V, 500 uA out of the source
+* 7.5 kOhm, 67 uA at 0.5 V for 530 uA out of the source: 5.5 kOhm of rsil and 2 kOhm of rppd
+* Their mixed +2300 ppm/K cancels the integrator's -2300 ppm/K, so the crossover does not move with
+* temperature and only the process spread remains between ss (slowest settling) and ff (least margin).
+XRV1 s rv1 vss rsil w=0.5u l=65u
+XRV2 rv1 rv2 vss rsil w=0.5u l=65u
+XRV3 rv2 rv3 vss rsil w=0.5u l=65u
+XRV4 rv3 rv4 vss rsil w=0.5u l=65u
+XRV5 rv4 rv5 vss rsil w=0.5u l=65u
+XRV6 rv5 rv6 vss rsil w=0.5u l=65u
+XRV7 rv6 vss vss rppd w=1u l=7.5u
 XHG g run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * source, 1 to 8 of the mirror input, with a two-stage 1 MHz filter on its gate
@@ -77,7 +90,7 @@ XMS in gs vdd vdd sg13_lv_pmos w=32u l=0.3u ng=16
 * 450 uA with 0.38 V across it at ss_cold; 15 fF on in with its gate held by the filter
 XHS gs run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* standing current into inr, 3.7 uA, so the loop also corrects an offset of the other sign
+* standing current into inr, 2.7 uA, so the loop also corrects an offset of the other sign
 XMST inr pb vdd vdd sg13_lv_pmos w=3.5u l=2u
 
 * release timer: 0.26 uA out of 1 pF, about 2.3 us, only once the bias is up
