@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Offset loop on a trimmed die: residual offset, DC range, bandwidth, noise, low corner, phase margin."""
+"""Offset loop on a trimmed die: residual offset, DC range, bandwidth, noise, low corner, phase margin,
+settling and wake-up (the steps in loop_steps.py), in one session to trim once."""
 import sys
 import time
 
 import numpy as np
 
-from frontend import ROOT, Corner, input_noise, open_trimmed, report
-from tia import measure
+from frontend import ROOT, Corner, input_noise, open_trimmed, report  # puts the project on the path
+import loop_steps  # noqa: E402
+from tia import measure  # noqa: E402
 
 # The mean of out - outb comes from one DC sweep in fine steps, the small-signal Zt from an
 # operating point at each coarse step, which costs 0.4 to 2.4 s with the loop on. Mismatch moves
@@ -20,7 +22,7 @@ ZT_DROP_DB = 1.0
 MEAN_LIMIT = 3e-3
 SMALL_AVERAGE = 2e-6
 
-PROBE_SOURCE = "vloopprobe"
+PROBE_SOURCE = loop_steps.PROBE_SOURCE
 PROBE_CURRENT = "iloopprobe"
 
 
@@ -145,6 +147,8 @@ def main():
     figures["pm_dark_deg"] = phase_margin(session, tester, 0.0)
     figures["pm_250ua_deg"] = phase_margin(session, tester, RANGE_REQUIRED)
     clock.lap("phase margin")
+    figures.update(loop_steps.steps(session, tester, corner.supply))
+    clock.lap("steps")
     session.close()
 
     # kept in the run folder for the datasheet's plot

@@ -90,8 +90,10 @@ XMS in gs vdd vdd sg13_lv_pmos w=32u l=0.3u ng=16
 * 450 uA with 0.38 V across it at ss_cold; 15 fF on in with its gate held by the filter
 XHS gs run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* standing current into inr, 2.7 uA, so the loop also corrects an offset of the other sign
-XMST inr pb vdd vdd sg13_lv_pmos w=3.5u l=2u
+* standing current into inr, 4 uA, so the loop also corrects an offset of the other sign (to -6 mV)
+* The source then carries at least about 1.5 uA in the dark in every sample: below that the local
+* loop through XMP1 slows and the phase margin falls under 60 deg at ff_cold.
+XMST inr pb vdd vdd sg13_lv_pmos w=5.2u l=2u
 
 * release timer: 0.26 uA out of 1 pF, about 2.3 us, only once the bias is up
 * t sits at vdd while lon is low and follows a supply ramp through its capacitor to vdd; the sink

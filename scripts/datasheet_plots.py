@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""The datasheet's four plots, from the run folders of `signoff run signoff/postdiode_tia.toml`.
+"""The datasheet's five plots, from the run folders of `signoff run signoff/postdiode_tia.toml`.
 
 Transimpedance and input noise density come from the model bench's transistor and model curves
 (nominal devices, trimmed code) at the five locked corners, the eye from the function bench at the
-corner or crossing with the smallest opening, and the core from the drawn cells in build/gds.
+corner or crossing with the smallest opening, the offset loop's range from the loop bench's nominal
+runs at tt and ss_cold, and the core from the drawn cells in build/gds.
 """
 import argparse
 import os
@@ -122,6 +123,32 @@ def eye_plot(run, out):
     save(fig, out / "datasheet_eye.png")
 
 
+LOOP_CORNERS = ("tt", "ss_cold")
+
+
+def loop_plot(run, out):
+    """Midband Zt and the mean of out - outb against average photocurrent, loop off and on."""
+    fig, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True)
+    for corner, colour in zip(LOOP_CORNERS, ("tab:blue", "tab:red")):
+        path = run_folder(run, "loop", corner) / "loop_range.npz"
+        if not path.is_file():
+            sys.exit(f"{path}: missing")
+        data = np.load(path)
+        for mode, style in (("off", "--"), ("on", "-")):
+            label = f"{corner}, loop {mode}"
+            upper.plot(data[f"{mode}_zt_current"] * 1e6, 20 * np.log10(data[f"{mode}_zt"]), style, color=colour, label=label)
+            lower.plot(data[f"{mode}_mean_current"] * 1e6, data[f"{mode}_mean"] * 1e3, style, color=colour, label=label)
+    upper.set_ylabel("midband Zt (dBOhm)")
+    upper.set_title("Offset loop: small-signal Zt and mean output against average Iph", fontsize=9)
+    lower.set_ylabel("mean of out - outb (mV)")
+    lower.set_xlabel("average photocurrent (uA)")
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+        axes.axvline(250, color="grey", linewidth=0.6)
+    upper.legend(fontsize=7)
+    save(fig, out / "datasheet_loop_range.png")
+
+
 def core_plot(gds, out):
     """Both drawn cells side by side, as KLayout renders them in the kit's layer colours."""
     sys.path.insert(0, str(ROOT / "scripts"))
@@ -160,6 +187,7 @@ def main():
     transimpedance_plot(arguments.run, out)
     noise_plot(arguments.run, out)
     eye_plot(arguments.run, out)
+    loop_plot(arguments.run, out)
     core_plot(arguments.gds, out)
 
 

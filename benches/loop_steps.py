@@ -1,17 +1,16 @@
-#!/usr/bin/env python3
-"""Offset loop on a trimmed die: settling after steps of average photocurrent, and wake-up."""
+"""Offset loop steps for the loop bench: settling after steps of average photocurrent, and wake-up."""
 import numpy as np
 
-from frontend import Corner, open_trimmed, report
-from loop_bench import PROBE_SOURCE, probed_top
 from tia import measure
+
+PROBE_SOURCE = "vloopprobe"
 
 TOLERANCE = 3e-3
 STEP = 100e-6
 EDGE = 1e-9
-# The loop's time constant is microseconds, so 50 ns steps resolve it; the stage's own
+# The loop's time constant is microseconds, so 100 ns steps resolve it; the stage's own
 # nanosecond response is not what these rows judge.
-MAX_STEP = 50e-9
+MAX_STEP = 100e-9
 FIRST_STEP = 1e-6
 SEGMENT = 25e-6
 RAMP = 1e-6
@@ -72,27 +71,14 @@ def wake_from_supply(session, tester, supply):
             float(np.max(source[time >= RAMP])))
 
 
-def main():
-    corner = Corner()
-    session, tester, result, _ = open_trimmed(corner, top=probed_top(corner.folder))
-    session.alter(f"vloop_en dc={corner.supply!r}")
+def steps(session, tester, supply):
+    """Settling up and down, and the two wake-ups with the source's peak; the loop is on."""
+    tester.set_photocurrent(0.0)
     session.command("save out outb " + f"v.xdut.{PROBE_SOURCE}#branch")
-
     up, down = settling(session)
-    enable_time, enable_peak = wake_from_enable(session, tester, corner.supply)
-    supply_time, supply_peak = wake_from_supply(session, tester, corner.supply)
-    session.close()
-
-    report("settle_up_us", up * 1e6)
-    report("settle_down_us", down * 1e6)
-    report("settle_us", max(up, down) * 1e6)
-    report("wake_enable_us", enable_time * 1e6)
-    report("wake_supply_us", supply_time * 1e6)
-    report("wake_up_loop_us", max(enable_time, supply_time) * 1e6)
-    report("wake_source_peak_ua", max(enable_peak, supply_peak) * 1e6)
-    print(f"gain_code = {result.gain_code}")
-    print(f"offset_code = {result.offset_code}")
-
-
-if __name__ == "__main__":
-    main()
+    enable_time, enable_peak = wake_from_enable(session, tester, supply)
+    supply_time, supply_peak = wake_from_supply(session, tester, supply)
+    return {"settle_up_us": up * 1e6, "settle_down_us": down * 1e6, "settle_us": max(up, down) * 1e6,
+            "wake_enable_us": enable_time * 1e6, "wake_supply_us": supply_time * 1e6,
+            "wake_up_loop_us": max(enable_time, supply_time) * 1e6,
+            "wake_source_peak_ua": max(enable_peak, supply_peak) * 1e6}
