@@ -13,8 +13,8 @@ point is an operating point, an AC run and a noise run at tt. The bench always s
 tia_stages, also once the cell is drawn, because an extracted stage has the extractor's device names and
 sizes; the rest of the circuit is the run's own netlist. ``make sweep`` runs it and prints its table.
 
-Results of ``make sweep`` on 2026-12-23, the design as it stands (tt; the schematic of the stage with
-the drawn cell's extracted wiring, scaled alike):
+Results of ``make sweep`` on 2026-12-23, before the vbp filter change (tt; the schematic of the stage
+with the drawn cell's extracted wiring, scaled alike):
 
 =========  ==========  ===============  ===========
 Cg / 250f  noise (nA)  bandwidth (GHz)  power (mW)
@@ -31,9 +31,28 @@ Cg / 250f  noise (nA)  bandwidth (GHz)  power (mW)
 1.0        135.4       0.96             7.21
 =========  ==========  ===============  ===========
 
-The chosen size (0.2) sits 2.39 dB (10 log10 of the noise ratio) above the sweep's minimum, which lies
-at the top of the sweep, against the specification's 0.5 dB. The row is unmet and stays in the pending
-list.
+The row's figure is 10 log10 of the integrated noise-current ratio, so its 0.5 dB allows a current
+ratio of 1.122, a noise-power ratio of 1.259. In this table the chosen size (0.2) reads 234.8 nA and the
+minimum, at the top of the sweep, 135.4 nA: a current ratio of 1.734, 2.39 dB. The row is unmet and
+stays in the pending list.
+
+After the vbp filter change (11 pF behind 0.5 kOhm, design review E1) the same bench reads 1.913 dB
+(``signoff sim signoff/postdiode_tia.toml sweep --corner tt --samples 0`` at commit 9ef403c):
+
+=========  ==========  ===============  ===========
+Cg / 250f  noise (nA)  bandwidth (GHz)  power (mW)
+=========  ==========  ===============  ===========
+0.1        282.8       1.55             1.51
+0.2        244.9       1.91             2.14
+0.3        223.1       1.99             2.78
+0.4        207.9       1.96             3.41
+0.5        196.0       1.89             4.05
+0.6        186.1       1.80             4.68
+0.7        177.7       1.70             5.31
+0.8        170.2       1.59             5.95
+0.9        163.6       1.47             6.58
+1.0        157.7       1.36             7.21
+=========  ==========  ===============  ===========
 
 Where the minimum lies
 ----------------------
@@ -43,16 +62,36 @@ fixed instead, so the stage's current, and with it gm, grows in proportion to Cg
 referred to the input, goes as 4kT gamma omega^2 (Cs + Cg)^2 / gm. The load and cascode are scaled with
 M1, and their noise reaches the input through 1/gm1^2, so it has the same form. With gm in proportion to
 Cg, the size-dependent part goes as (Cs + Cg)^2 / Cg, whose minimum is at Cg = Cs: the top of the sweep,
-and beyond it once the stray of the array and wiring is counted. The bandwidth falls at the large sizes
-too (about 1.0 GHz at 250 fF), which trims the integrated noise further there.
+and beyond it once the stray of the array and wiring is counted.
 
-From 50 fF to 250 fF the size-dependent power falls by (300^2 / 50) / (500^2 / 250), a factor of 1.8.
-For the penalty to stay under 0.5 dB (a power ratio of 1.122), that part must be at most about a third of
-the fixed noise (feedback array, replica, bias, switches) at 50 fF. The noise contribution table
-(doc/noise_contributions.rst) puts M1, load and cascode together at about 1.4 times the fixed part, so
-the row needs the size-dependent noise power cut by a factor of about four at the same 50 fF. A quieter
-load is bounded by its headroom (vdd minus Vgs1, 0.35 V at ss_cold), and more current in M1 at the same
-width moves it toward triode at 1.08 V, so no change within the other rows comes near that.
+The argument below uses the first table and the noise contribution table (doc/noise_contributions.rst),
+both made on 2026-12-23 before the vbp filter change. The noise table is the same circuit at the chosen
+size and totals the same 234.8 nA: the stage that the sweep scales (M1, load and cascode) gives 179.4 nA,
+and the sources that it leaves alone (feedback array, bias, replica, switches and the rest) 151.5 nA.
+Their noise powers stand at 1.40 to 1.
+
+* With the chosen size held and the minimum where it is, the row allows at most 135.4 times 1.122,
+  151.9 nA, at the chosen size: 42% of the noise power it has.
+* If the other sources stayed fixed across the sweep and the stage's noise power fell by
+  (300^2 / 50) / (500^2 / 250) = 1.8 from 50 fF to 250 fF, the penalty would be 0.65 dB, and 0.5 dB would
+  need the stage's share cut from 1.40 to 0.86 of the rest, by 1.6 times in noise power.
+* The sweep does not follow that form: the whole circuit at the top of the sweep (135.4 nA) reads less
+  than the other sources alone at the chosen size (151.5 nA), so they fall across the sweep as well.
+  The bandwidth column shows why: it falls from 2.02 GHz at the chosen size to 0.96 GHz at the top,
+  inside the 1.5 GHz over which the noise is integrated.
+* A stage with no noise at all would therefore leave the chosen size at 151.5 nA against a minimum of at
+  most 135.4 nA, at least 0.49 dB above it.
+
+So in the table's run the row could be met, if at all, only by a signal stage that adds almost no
+noise, and the stage's noise has bounds of its own: a quieter load is limited by its headroom (vdd minus
+Vgs1, 0.35 V at ss_cold), and more current in M1 at the same width moves it toward triode at 1.08 V
+(attempts 2 and 3). For that circuit the row is out of reach under the sweep's conditions.
+
+After the vbp filter change the same reasoning gives no bound. The noise contributions on the same
+commit (``signoff sim signoff/postdiode_tia.toml noise_contributions --corner tt --samples 0``) total
+244.9 nA, with 192.7 nA from the stage and 151.1 nA from the rest; the top of the sweep now reads
+157.7 nA at 1.36 GHz, more than the rest alone at the chosen size. The figures at hand therefore do not
+show whether the row is out of reach on the present circuit; it stays unmet at 1.913 dB.
 
 Attempts
 --------
@@ -102,6 +141,6 @@ Attempts
    1.0        124.6       0.70             10.14
    =========  ==========  ===============  ===========
 
-The design since keeps a wider load (80 um by 0.2 um), chosen for the supply drift and ff peaking, not
-for this row; its figure is the table at the top. After three recorded attempts and the analysis above,
-the row is out of reach under the sweep's conditions. It stays printed as unmet with its best figure.
+All three attempts came before the vbp filter change. The design since keeps a wider load (80 um by
+0.2 um), chosen for the supply drift and ff peaking, not for this row; its figures are the two tables at
+the top. The row stays printed as unmet with its best figure.
