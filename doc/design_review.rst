@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and who worked
 concrete cases by hand (headroom, range, stability and start-up at the worst corner, and the trim's
 sequences). A second review added case C1, and the first full run, the crossings and a review of the
-revised plan added D1 to D16. Each finding below names the test or run that covers it in this project.
-Where the run exists but the row is still unmet, the row stands in ``signoff/pending``.
+revised plan added D1 to D16. A review of the revised design added V1, a review of the offset loop's
+plan L1 to L5, and a review of the drawn core, the model and the datasheet E1 to E4 (E1 to E3 below).
+Each finding below names the test or run that covers it in this project. Where the run exists but the
+row is still unmet, the row stands in ``signoff/pending``; where the row is not built yet, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +53,10 @@ Where the run exists but the row is still unmet, the row stands in ``signoff/pen
    * - R6
      - Bias noise through the PMOS load adds 150 to 200 nA.
      - medium
-     - rppd and cap_cmim low-pass (8 MHz) on vbp and vbn.
-     - ``trim`` bench, row ``input_noise``; doc/noise_contributions.rst (``make noise-table``). The
-       datasheet is not written yet.
+     - Low-pass on each bias: vbn through 20 kOhm of rppd into 1 pF (8 MHz); vbp through 0.5 kOhm into
+       11 pF, mostly a MOS capacitor (5 MHz with the diode's resistance, E1).
+     - ``trim`` bench, row ``input_noise``; doc/noise_contributions.rst (``make noise-table``), whose
+       table the datasheet carries in its section Noise.
    * - R7
      - Offset sigma and DAC step were understated; a DAC current moves ``out`` by I times Zt.
      - medium
@@ -140,7 +143,8 @@ Findings of the first full run (D1 to D10) and of the review of the revised plan
    * - D7
      - abidi_sizing had one attempt and no make target.
      - medium
-     - Three attempts and the analysis recorded; the row is out of reach under the sweep's conditions.
+     - Three attempts and the analysis recorded. Before the vbp filter change the row is out of reach
+       under the sweep's conditions; after it (1.913 dB at tt) the record shows no such bound (E3).
      - ``make sweep``; doc/abidi_sweep.rst; the row stays in the pending list.
    * - D8
      - Tests named fixed tool and kit paths.
@@ -205,7 +209,7 @@ shown.
      - Severity
      - Fix, or reason for none
      - Test or run that covers it
-   * - E1
+   * - V1
      - Benches that swap a drawn cell back to its schematic (the sweep, the noise table) lost the cell's
        wiring: at tt the schematic cells read 2.254 GHz and 229.0 nA against 2.030 GHz and 233.7 nA
        extracted.
@@ -256,3 +260,190 @@ change no circuit, so no review of the plan was run for them.
      - The power-down row counts the macro's supply current without the bench's bias current; the
        datasheet says that the lane's bias source must be switched off with en.
      - ``enable`` bench, row ``power_down``.
+
+Offset loop
+-----------
+
+One reviewer with no part in the plan read the offset loop's section of the plan and the landed circuit,
+and worked cases by hand; no circuit was simulated. The loop is a mode: ``loop_en``, gated by ``en`` in
+the decoder (lon = en and loop_en), turns it on, and with it low the loop is held off and the circuit is
+the specified one. circuit/offset_loop.spice holds the integrator in reset and the source off while lon
+is low, releases them about 2.3 us after the bias is up through an RC timer, and precharges the sense
+node from ``out`` while held.
+
+The loop's rows are being added to signoff/postdiode_tia.toml, to run at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, with 20 samples on the ``loop`` and ``loop_transient`` benches and nominal devices on
+the overload, power and null decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Row
+     - Figure and limit
+     - Bench
+     - Now
+   * - ``loop_dc_range``
+     - ``loop.dc_range_ua`` at least 250 uA: small-signal Zt within 1 dB of dark and the mean of
+       out - outb within 3 mV up to that average current
+     - ``loop`` (benches/loop_bench.py)
+     - bench in place; row to be added
+   * - ``loop_bandwidth``
+     - ``loop.bw_loop_ghz`` at least 1.5 GHz, loop on, dark and 2 uA
+     - ``loop``
+     - bench in place; row to be added
+   * - ``loop_noise``
+     - ``loop.noise_loop_na`` at most 300 nA, loop on, dark and 2 uA
+     - ``loop``
+     - bench in place; row to be added
+   * - ``loop_low_corner``
+     - ``loop.low_corner_khz`` at most 250 kHz, the larger of the corners at 2 uA and at 250 uA
+     - ``loop``
+     - bench in place; row to be added
+   * - ``loop_phase_margin``
+     - ``loop.pm_loop_deg`` at least 60 deg at 0 and 250 uA, by Tian's probe between the source and
+       ``in``
+     - ``loop``
+     - bench in place; row to be added
+   * - ``loop_offset``
+     - ``loop.offset_loop_mv`` at most 3 mV, from the operating point of each sample
+     - ``loop``
+     - bench in place; row to be added
+   * - ``loop_settling``
+     - ``loop_transient.settle_us`` at most 20 us, 0 to 100 uA and back, each sample against its own
+       final value
+     - ``loop_transient`` (benches/loop_transient_bench.py)
+     - bench in place; row to be added
+   * - ``loop_wake_up``
+     - ``loop_transient.wake_up_loop_us`` at most 20 us, from ``en`` rising with ``loop_en`` high and
+       from a 1 us supply ramp with both tied high, 50 ns maximum step
+     - ``loop_transient``
+     - bench in place; row to be added
+   * - ``loop_source_peak``
+     - ``loop_transient.wake_source_peak_ua``, the source's largest current during wake-up, against
+       its full scale of about 500 uA
+     - ``loop_transient``
+     - bench in place; row to be added
+   * - ``loop_power``
+     - power of the loop at most 0.2 mW at tt
+     - benches/loop_power.sp
+     - to be added with the row
+   * - ``overload_errors``, ``overload_eye``
+     - PRBS7 at 2.5 Gb/s, 250 uA average, 10 dB extinction, from the operating point at the pattern's
+       mean with one pattern of pre-roll; the plan's budget is no errors and an eye of at least 50%
+     - benches/overload_bench.py
+     - to be added with the rows
+   * - ``loop_null``
+     - the row that the planted fault tests/faults/loop_sense_swapped.patch is aimed at
+     - benches/loop_null.sp
+     - to be added with the row and the fault
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - ``outb`` lags ``out`` by the replica low-pass (about 118 ns) after ``en`` rises, so an integrator
+       that starts at once sees about 86 mV us of false light: at a 250 kHz corner the source jumps to
+       about 88 uA and ``out`` falls 135 mV. A lag of the other sign winds the integrator into its rail,
+       and a supply ramp with ``en`` and ``loop_en`` tied high never asserts a hold.
+     - high
+     - The hold above: while lon is low the integrator's node follows the sense node and the gates of
+       the mirror and the source sit at vdd. The timer's sink runs from vbn, so a supply ramp passes
+       through the same hold. No clamp device: the V-to-I's 6.4 kOhm sets the source's full scale near
+       500 uA, and the source's peak during wake-up is read against it.
+     - ``loop_transient`` bench: ``wake_up_loop_us`` and ``wake_source_peak_ua``, to be added with rows
+       ``loop_wake_up`` and ``loop_source_peak``; the residual offset to be added with ``loop_offset``.
+       doc/failures/loop_wake_up_from_supply.rst.
+   * - L2
+     - Source degeneration does not fit at ss_cold: with ``in`` at 0.73 V the source has 0.35 V, so Rs is
+       at most 600 Ohm at 250 uA, gm times Rs is about 0.05 at 2 uA, and the source's Gm spreads 13:1
+       against the 8:1 that a 31 to 250 kHz corner allows.
+     - high
+     - Current-mode source: a PMOS mirror, 1 to 8, whose input device is the common-source stage of a
+       local loop that forces the integrator's voltage across 6.4 kOhm of rppd, so the corner follows a
+       resistor and a capacitor. The output device carries 450 uA with 0.38 V across it at ss_cold and
+       puts about 15 fF on ``in``. A 3.7 uA standing current into ``inr`` lets the loop correct an offset
+       of either sign.
+     - ``loop`` bench: ``low_corner_khz``, ``bw_loop_ghz`` and ``dc_range_ua``; ``loop_transient`` bench:
+       ``settle_us``. To be added with rows ``loop_low_corner``, ``loop_bandwidth``, ``loop_dc_range``
+       and ``loop_settling``. doc/failures/loop_source_follower_headroom.rst.
+   * - L3
+     - A PRBS run that starts at the first bit, or a 40 us settling run at 1 ps steps, takes hours a
+       corner and breaks CI's time.
+     - high
+     - Overload from the operating point at the PRBS7 mean with one pattern of pre-roll; settling and
+       wake-up as DC steps with a 50 ns maximum step; residual offset from the operating point.
+     - The ``loop`` and ``loop_transient`` benches as they stand; the overload run to be added with
+       ``overload_errors`` and ``overload_eye``. CI's time on a clean clone with the loop rows in place
+       is not measured yet.
+   * - L4
+     - At 250 uA average with 10 dB extinction (455 uA and 45 uA) the stage compresses: ``out`` would
+       swing above its ceiling at ss_cold and leave the cascode about 0.12 V, and the loop removes only
+       the mean.
+     - medium
+     - Overload judged as large-signal rows at the mean through the CML pair. A gain reduction engaged
+       by the source's current comes in only if the eye closes there.
+     - benches/overload_bench.py at the five corners, nominal devices: to be added with
+       ``overload_errors`` and ``overload_eye``.
+   * - L5
+     - Settling judged from zero can be unreachable: a sample with 2.9 mV of residual offset must settle
+       to 0.1 mV of zero, and one at exactly 3 mV never settles.
+     - medium
+     - Each sample's settling is judged against its own final value, the mean of its last microsecond,
+       which must itself hold within a quarter of the 3 mV.
+     - ``loop_transient`` bench, ``settle_us``, to be added with row ``loop_settling``;
+       tests/test_settling.py.
+
+Drawn core, model and datasheet
+-------------------------------
+
+The landed circuit was read and run as a review (extracted core, nominal devices, trimmed codes, at tt,
+ss_cold and ff_cold). E4, the model's white noise, is not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - A low-frequency doublet in Zt: ``out`` per ampere read 1527 Ohm at 1 MHz, 1506 at 10 MHz and
+       1491 at 100 MHz at tt, so the tester trimmed a DC value 2.4% above the in-band one, and the 10 MHz
+       midband lay on the slope and understated peaking by about 0.1 dB. Above the vbp low-pass corner
+       the load's Cgd coupled ``out`` onto vbp, and the load acted partly as a diode.
+     - medium
+     - vbp held over the band by 11 pF to vdd, mostly a MOS capacitor, behind 0.5 kOhm
+       (circuit/bias_mirror.spice); the damping capacitor set again, to 13.1 fF, for the damping the
+       load's diode action had given (circuit/rf_array.spice); the midband read at 100 MHz (``F_MID`` in
+       tia/measure.py).
+     - ``trim`` bench: ``zt_100khz_ohm``, ``zt_1mhz_ohm``, ``zt_10mhz_ohm``, ``zt_100mhz_ohm``,
+       ``zt_1ghz_ohm`` and ``zt_dc_over_band`` at every corner it runs, printed, no row. At tt
+       (``signoff sim ... trim --corner tt --samples 0``, commit 9ef403c, nominal): 1527.4 Ohm at
+       100 kHz, 1515.0 Ohm at 100 MHz, ratio 1.0081. tests/test_measure.py,
+       ``test_midband_is_read_at_100_mhz``.
+   * - E2
+     - ``make`` on a machine with the EDA tools but a bare Python stopped at ``import gdstk``; the README
+       listed the packages and installed none.
+     - medium
+     - One pinned list, requirements.txt. The Makefile's ``packages`` target installs it with
+       ``python3 -m pip`` before the decoder, the layout, the tests and the sign-off, once for each
+       change of the list; .ci/run installs the same list.
+     - .ci/run in a fresh clone. A run from a bare Python with an empty HOME (``make``, then
+       ``make check``) is not recorded.
+   * - E3
+     - doc/abidi_sweep.rst called a current ratio a power ratio: 0.5 dB as 10 log10 of the noise-current
+       ratio is 1.122 in current and 1.259 in noise power.
+     - low
+     - The argument rewritten from the sweep's measured table with both ratios; its conclusion kept
+       for the run before the vbp filter change only, where the figures carry it.
+     - doc/abidi_sweep.rst, section Where the minimum lies; ``sweep`` and ``noise_contributions`` benches
+       at tt, commit 9ef403c.
