@@ -55,6 +55,10 @@ Pins
    * - en
      - digital in
      - enable, active high
+   * - loop_en
+     - digital in
+     - offset loop enable, active high, gated by en in the decoder (lon = en and loop_en); low, the loop
+       is off and held, and the circuit is the specified one
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V, -40 to 85 C
@@ -233,23 +237,28 @@ Results
      - ``sweep``, scaled schematic of the stage with extracted wiring
    * - Decoder bench: failures, unknown outputs
      - 0, 0
-     - 0, 0 (66049 cases)
+     - 0, 0 (263169 cases)
      - RTL and mapped gates
-     - ``logic``, Icarus
+     - ``logic`` at 9ef403c, Icarus
    * - Decoder slack, slow and fast Liberty, 5% derate
      - at least 0 ns
-     - 0.354 ns, 0.145 ns (hold)
+     - 0.334 ns, 0.1374 ns (hold)
      - routed decoder
-     - ``flow``, stock OpenROAD flow
+     - ``flow`` at 9ef403c, stock OpenROAD flow
    * - Decoder routing and antenna violations
      - 0
      - 0
      - routed decoder
-     - ``flow``, stock OpenROAD flow
+     - ``flow`` at 9ef403c, stock OpenROAD flow
 
-The stretch rows are missed: bandwidth 2 GHz (1.78 GHz at ss_hot) and noise 200 nA (199 to 264 nA). The
-Abidi row is out of reach under the sweep's own conditions after three recorded attempts
-(doc/abidi_sweep.rst); it stays printed as unmet in ``signoff/pending``.
+The decoder rows are from ``signoff sim signoff/postdiode_tia.toml logic`` and ``... flow`` at commit
+9ef403c (2026-12-23), with loop_en in the decoder: the logic bench runs every code with loop_en both ways,
+and loop_en at 0, 1, x and z with en low.
+
+The stretch rows are missed: bandwidth 2 GHz (1.78 GHz at ss_hot) and noise 200 nA (199 to 264 nA). On
+the circuit of this run the Abidi row is out of reach under the sweep's own conditions after three
+recorded attempts; after the vbp filter change the sweep reads 1.913 dB at tt, and the record no longer
+shows such a bound (doc/abidi_sweep.rst). The row stays printed as unmet in ``signoff/pending``.
 
 .. image:: datasheet_transimpedance.png
    :alt: transimpedance against frequency at the five corners
@@ -363,6 +372,29 @@ and 1.2 V. Because `outb` sits behind the 59 kOhm low-pass resistor, its input m
 are driven to vss or vdd, through 1 kOhm with 50 ps edges in the benches. The procedure
 reports convergence when each chosen code reads closer to its target than both neighbours and within
 half of the larger adjacent step, and stops with an error on any missing, stale or non-finite reading.
+
+The tester trims the DC transimpedance: the procedure takes Zt from the change in `out` minus `outb`
+between its two DC photocurrents and trims it toward 1536 Ohm. The signal sees the midband
+transimpedance, which the rows read at 100 MHz, where Zt is flat. The trim bench prints their ratio,
+Zt at 100 kHz over Zt at 100 MHz, as ``zt_dc_over_band``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zt, tt, nominal devices, code 7
+     - Ohm
+   * - DC, as the trim reads it (5 uA and 25 uA)
+     - 1523
+   * - 100 kHz
+     - 1527.4
+   * - 100 MHz (midband)
+     - 1515.0
+   * - ratio, 100 kHz over 100 MHz
+     - 1.0081 (0.07 dB)
+
+From ``signoff sim signoff/postdiode_tia.toml trim --corner tt --samples 0`` at commit 9ef403c
+(2026-12-23, extracted core), after the vbp filter change. Before it the DC value stood about 2.4%
+above the band (design review E1), and the run behind the results above read the midband at 10 MHz.
 
 Power-down and wake-up
 ----------------------

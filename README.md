@@ -20,6 +20,7 @@ with at least 1.5 GHz of bandwidth, and every die is trimmed once in production 
   gain[3:0] ---->|  trim_decoder (SystemVerilog, kit cells) -> legs, DAC, enable |
   offset[3:0] -->|                                                               |
   en ----------->|                                                               |
+  loop_en ------>|                                                               |
                  +---------------------------------------------------------------+
 ```
 
@@ -38,14 +39,14 @@ decides each bit against the mean of the output waveform, not against zero.
 
 ## Results
 
-All figures are from the `signoff run` of each configuration in signoff/ that `.ci/run` made in a fresh
-clone of commit c548a60 on 2026-12-23 (about 15 minutes on 8 cores); doc/datasheet.rst has the same run
-in more detail, with the trim codes, the noise contributions and the sensitivity. tia_stages and
-rf_array are drawn and run as their extracted netlists (capacitance); the other blocks are schematics
-with junction areas, and `core_wiring` holds the estimated metal between blocks. Each die is trimmed at
-27 C and 1.2 V and then held at the corner. Rows with samples ran 20 fixed-seed mismatch samples at each
-corner they name: the five locked corners, and for the crossing rows the four crossings
-(doc/crossings.rst).
+The figures, but for the decoder rows, are from the `signoff run` of each configuration in signoff/ that
+`.ci/run` made in a fresh clone of commit c548a60 on 2026-12-23 (about 15 minutes on 8 cores);
+doc/datasheet.rst has the same run in more detail, with the trim codes, the noise contributions and the
+sensitivity. tia_stages and rf_array are drawn and run as their extracted netlists (capacitance); the
+other blocks are schematics with junction areas, and `core_wiring` holds the estimated metal between
+blocks. Each die is trimmed at 27 C and 1.2 V and then held at the corner. Rows with samples ran 20
+fixed-seed mismatch samples at each corner they name: the five locked corners, and for the crossing rows
+the four crossings (doc/crossings.rst).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -76,17 +77,21 @@ corner they name: the five locked corners, and for the crossing rows the four cr
 | Model peaking with the bond (the model's own) | at most 1.5 dB | 1.15 dB | ff_wcs_cold | model |
 | Power-down supply current, en low | at most 5 uA | 0.50 uA | ff_hot | extracted core |
 | Wake-up from en, both outputs within 2 mV | at most 1000 ns | 791 ns | ff_wcs_cold | extracted core |
-| Decoder bench, failures and unknown outputs | 0 | 0 in 66049 cases | RTL and mapped gates | RTL and Yosys gates (Icarus) |
-| Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.354 ns and 0.145 ns | routed decoder | stock OpenROAD flow |
-| Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow |
+| Decoder bench, failures and unknown outputs | 0 | 0 in 263169 cases | RTL and mapped gates | RTL and Yosys gates (Icarus), at 9ef403c |
+| Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.334 ns and 0.1374 ns | routed decoder | stock OpenROAD flow, at 9ef403c |
+| Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow, at 9ef403c |
+
+The decoder rows are from `signoff sim signoff/postdiode_tia.toml logic` and `... flow` at commit
+9ef403c (2026-12-23), with loop_en in the decoder; the other rows are from the CI run above.
 
 The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
 most 1.3 dB, bandwidth at least 1.7 GHz, two gain codes to spare at each end) hold on the extracted core
 at every corner, crossing and sample; the gain code runs from 2 to 13. The stretch rows are missed:
 bandwidth 2 GHz in 62 of 100 samples (1.78 GHz at ss_hot), noise 200 nA in 93 of 100 (199 to 264 nA).
-The Abidi row is out of reach under the sweep's own conditions after three recorded attempts
-(doc/abidi_sweep.rst). It is the only row left in `signoff/pending`, with its best figure and its
-attempts; `make check` prints that list.
+On the circuit of that run the Abidi row is out of reach under the sweep's own conditions after three
+recorded attempts; after the vbp filter change the sweep reads 1.913 dB at tt, and the record no longer
+shows such a bound (doc/abidi_sweep.rst). It is the only row left in `signoff/pending`, with its best
+figure and its attempts; `make check` prints that list.
 
 ## Layout
 
@@ -120,6 +125,7 @@ matches the cells' own wiring on those nets. The damping capacitor was set again
 | gain[3:0] | digital in | gain trim, 0 = lowest feedback resistance |
 | offset[3:0] | digital in | bit 3 selects the side (0 sinks from in, 1 from the replica), bits 2:0 the magnitude |
 | en | digital in | enable, active high |
+| loop_en | digital in | offset loop enable, active high, gated by en in the decoder (lon = en and loop_en); low, the loop is off and held, and the circuit is the specified one |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Trim
@@ -146,8 +152,10 @@ Required tools: `signoff`, the project's sign-off command (only a last line of `
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list), ngspice 45 with
 libngspice, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT` and the ORFS platform files
 under `$FLOW_HOME`, KLayout, Magic and netgen (for `signoff`'s DRC, LVS and extraction), and Python 3
-with numpy, pytest, matplotlib, gdstk and klayout. The model needs OpenVAF, the decoder's bench Icarus
-Verilog, and its flow OpenROAD with the ORFS scripts under `$FLOW_HOME`.
+with pip. The model needs OpenVAF, the decoder's bench Icarus Verilog, and its flow OpenROAD with the
+ORFS scripts under `$FLOW_HOME`. `make` and `make check` first install the pinned Python packages of
+requirements.txt with `python3 -m pip`, once for each change of the list, and `.ci/run` installs the
+same list.
 
 | Command | What it does |
 |---|---|
