@@ -33,3 +33,8 @@ Met while building the benches, besides those of the kit's own notes.
   violations left, so the flow bench counts them from the router's own report and log.
 - ORFS's ``6_finish.rpt`` gives only the worst path over both Liberty corners; a hook after the final
   report (``flow/trim_decoder/corner_slack.tcl``) writes each corner's setup and hold slack.
+- A current source written ``dc 0 pwl(...)`` gives 0 to an ``op`` but its PWL value at t = 0 to a
+  transient's own operating point. The overload bench uses this so that the trim sees no light and the
+  transient starts with the loop settled at the pattern's mean.
+- ``signoff`` takes a figure far below its lone max as one printed without its unit's prefix (the
+  loop null reads 0.037 mV at tt against 3 mV), so that bench lists it in ``as_printed``.
