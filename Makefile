@@ -1,7 +1,7 @@
 # postdiode-tia: build, typical results, and sign-off
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := trim power function stability startup sweep headroom model enable logic
+BENCHES := trim power function stability startup sweep headroom model enable loop overload loop_power loop_null logic
 DECODER := build/circuit/trim_decoder.spice
 MODEL := build/model/postdiode_tia.osdi
 

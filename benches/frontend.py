@@ -136,5 +136,26 @@ def input_noise(session, midband):
     return measure.input_noise(*output_noise(session), midband)
 
 
+def bit_source(bits, low, high, first_bit, bit_period, edge, start=0.0):
+    """PWL photocurrent `idata` from `start`, edges centred on the bit boundaries.
+
+    Its DC value is 0, for the trim's operating points; a transient's own operating point takes
+    the PWL's value at t = 0, `start`.
+    """
+    points = [(0.0, start)]
+    level = start
+    for k, bit in enumerate(bits):
+        boundary = first_bit + k * bit_period
+        new = high if bit else low
+        if new != level:
+            points += [(boundary - edge / 2, level), (boundary + edge / 2, new)]
+            level = new
+    points.append((first_bit + len(bits) * bit_period + 1e-9, level))
+    lines = ["idata in ret dc 0 pwl("]
+    lines += [f"+ {time:.6e} {value:.6e}" for time, value in points]
+    lines.append("+ )")
+    return lines
+
+
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")

@@ -2,7 +2,7 @@
 """Trim, then a 2.5 Gb/s PRBS7 photocurrent into the whole circuit and the CML pair."""
 import numpy as np
 
-from frontend import Corner, open_trimmed, report
+from frontend import Corner, bit_source, open_trimmed, report
 from tia import measure
 
 BIT_PERIOD = 400e-12
@@ -12,27 +12,10 @@ FIRST_BIT = 2e-9
 BITS = 270
 
 
-def data_source(bits):
-    """PWL photocurrent, edges centred on the bit boundaries."""
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for k, bit in enumerate(bits):
-        boundary = FIRST_BIT + k * BIT_PERIOD
-        new = HIGH * bit
-        if new != level:
-            points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, new)]
-            level = new
-    points.append((FIRST_BIT + len(bits) * BIT_PERIOD + 1e-9, level))
-    lines = ["idata in ret pwl("]
-    lines += [f"+ {time:.6e} {value:.6e}" for time, value in points]
-    lines.append("+ )")
-    return lines
-
-
 def main():
     corner = Corner()
     bits = measure.prbs7(BITS)
-    session, tester, result, _ = open_trimmed(corner, extra=data_source(bits))
+    session, tester, result, _ = open_trimmed(corner, extra=bit_source(bits, 0.0, HIGH, FIRST_BIT, BIT_PERIOD, EDGE))
 
     stop = FIRST_BIT + BITS * BIT_PERIOD
     session.command("save cmlp cmln")

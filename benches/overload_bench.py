@@ -2,7 +2,7 @@
 """Offset loop on a trimmed die: a 2.5 Gb/s PRBS7 at 250 uA average and 10 dB extinction."""
 import numpy as np
 
-from frontend import Corner, open_trimmed, report
+from frontend import Corner, bit_source, open_trimmed, report
 from loop_bench import PROBE_SOURCE, probed_top
 from tia import measure
 
@@ -18,27 +18,6 @@ BITS = 2 * PATTERN + 8
 RATIO = 10 ** (EXTINCTION_DB / 10)
 HIGH = 2 * AVERAGE * RATIO / (RATIO + 1)
 LOW = 2 * AVERAGE / (RATIO + 1)
-
-
-def data_source(bits, start):
-    """PWL photocurrent from `start`, edges centred on the bit boundaries.
-
-    The DC value stays 0 for the trim's operating points; the transient's own operating point
-    takes the PWL's value at t = 0, so the run starts with the loop settled at `start`.
-    """
-    points = [(0.0, start)]
-    level = start
-    for k, bit in enumerate(bits):
-        boundary = FIRST_BIT + k * BIT_PERIOD
-        new = HIGH if bit else LOW
-        if new != level:
-            points += [(boundary - EDGE / 2, level), (boundary + EDGE / 2, new)]
-            level = new
-    points.append((FIRST_BIT + len(bits) * BIT_PERIOD + 1e-9, level))
-    lines = ["idata in ret dc 0 pwl("]
-    lines += [f"+ {time:.6e} {value:.6e}" for time, value in points]
-    lines.append("+ )")
-    return lines
 
 
 def levels(time, value, bits, latency, compared):
@@ -58,7 +37,8 @@ def main():
     corner = Corner()
     bits = measure.prbs7(BITS)
     mean = float(np.mean(np.where(bits[:PATTERN] == 1, HIGH, LOW)))
-    session, tester, result, _ = open_trimmed(corner, extra=data_source(bits, mean),
+    source = bit_source(bits, LOW, HIGH, FIRST_BIT, BIT_PERIOD, EDGE, start=mean)
+    session, tester, result, _ = open_trimmed(corner, extra=source,
                                               top=probed_top(corner.folder))
     session.alter(f"vloop_en dc={corner.supply!r}")
 

@@ -119,48 +119,37 @@ def midband(freq, magnitude, f_mid=F_MID):
     return _at(freq, magnitude, f_mid)
 
 
-def bandwidth(freq, magnitude, midband_value, f_mid=F_MID):
-    """First frequency above f_mid where the magnitude falls 3 dB below midband."""
+def _fall_3db(freq, magnitude, midband_value, f_mid, upward):
+    """First frequency from f_mid, upward or downward, where the magnitude falls 3 dB below midband."""
     freq, magnitude = _magnitude_spectrum(freq, magnitude)
     reference = _positive(midband_value, "midband value")
     f_mid = _inside(freq, f_mid, "f_mid")
 
-    above = freq > f_mid
-    frequencies = np.concatenate(([f_mid], freq[above]))
-    levels = 20 * np.log10(np.concatenate(([_at(freq, magnitude, f_mid)], magnitude[above])))
+    side = freq > f_mid if upward else freq < f_mid
+    order = slice(None) if upward else slice(None, None, -1)
+    frequencies = np.concatenate(([f_mid], freq[side][order]))
+    levels = 20 * np.log10(np.concatenate(([_at(freq, magnitude, f_mid)], magnitude[side][order])))
     limit = 20 * math.log10(reference / math.sqrt(2))
     if levels[0] < limit:
         raise ValueError("magnitude at f_mid is already more than 3 dB below the midband value")
 
-    below = np.nonzero(levels < limit)[0]
-    if below.size == 0:
+    fallen = np.nonzero(levels < limit)[0]
+    if fallen.size == 0:
         raise ValueError("magnitude does not fall 3 dB below the midband value within the data")
-    k = below[0]
+    k = fallen[0]
     fraction = (levels[k - 1] - limit) / (levels[k - 1] - levels[k])
-    low, high = math.log(frequencies[k - 1]), math.log(frequencies[k])
-    return math.exp(low + fraction * (high - low))
+    near, far = math.log(frequencies[k - 1]), math.log(frequencies[k])
+    return math.exp(near + fraction * (far - near))
+
+
+def bandwidth(freq, magnitude, midband_value, f_mid=F_MID):
+    """First frequency above f_mid where the magnitude falls 3 dB below midband."""
+    return _fall_3db(freq, magnitude, midband_value, f_mid, upward=True)
 
 
 def low_corner(freq, magnitude, midband_value, f_mid=F_MID):
     """First frequency below f_mid where the magnitude falls 3 dB below midband (a high-pass)."""
-    freq, magnitude = _magnitude_spectrum(freq, magnitude)
-    reference = _positive(midband_value, "midband value")
-    f_mid = _inside(freq, f_mid, "f_mid")
-
-    below_mid = freq < f_mid
-    frequencies = np.concatenate(([f_mid], freq[below_mid][::-1]))
-    levels = 20 * np.log10(np.concatenate(([_at(freq, magnitude, f_mid)], magnitude[below_mid][::-1])))
-    limit = 20 * math.log10(reference / math.sqrt(2))
-    if levels[0] < limit:
-        raise ValueError("magnitude at f_mid is already more than 3 dB below the midband value")
-
-    low = np.nonzero(levels < limit)[0]
-    if low.size == 0:
-        raise ValueError("magnitude does not fall 3 dB below the midband value within the data")
-    k = low[0]
-    fraction = (levels[k - 1] - limit) / (levels[k - 1] - levels[k])
-    upper, lower = math.log(frequencies[k - 1]), math.log(frequencies[k])
-    return math.exp(upper + fraction * (lower - upper))
+    return _fall_3db(freq, magnitude, midband_value, f_mid, upward=False)
 
 
 def peaking_db(freq, magnitude, midband_value, f_mid=F_MID):
