@@ -40,7 +40,7 @@ XRI7 ri6 ri7 vss rhigh w=0.5u l=46u
 XRI8 ri7 x vss rhigh w=0.5u l=46u
 XCI x s cap_cmim w=44.7u l=44.7u
 * The integrator's output is the V-to-I node s, which only spans the source's range: 0 V with
-* the source off to about 0.5 V at full scale. It cannot wind up past either end.
+* the source off to about 0.55 V at full scale. It cannot wind up past either end.
 * reset: x follows the sense node while held, so the integrator starts balanced
 XRSN x hold sense vss sg13_lv_nmos w=0.5u l=0.13u
 XRSP x run sense vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -61,31 +61,36 @@ XM2 g o1 vdd vdd sg13_lv_pmos w=32u l=8u ng=4
 * the loads' current density, so o1 sits at da and the first stage has no systematic offset
 XL2 g vbn l2 vss sg13_lv_nmos w=2u l=2u
 XL2E l2 lon vss vss sg13_lv_nmos w=1u l=0.13u
-XCM g o1 cap_cmim w=21u l=21u
-* Miller capacitor, 0.66 pF: the local loop through XMP1 has 100 times more gain at full scale
-* than in the dark, and with 0.33 pF it broke into a relaxation cycle after a step down at ss_cold
+XCM g o1 cap_cmim w=28.3u l=28.3u
+* Miller capacitor, 1.2 pF: the local loop through XMP1 has 100 times more gain at full scale
+* than in the dark, and with less it breaks into a relaxation cycle after a large step: 0.33 pF
+* after a step down at ss_cold, 0.8 pF at ff_cold waking at 100 uA untrimmed; 0.9 pF held.
 
 * V-to-I: the local loop forces s onto the integrator through the source's own mirror input
 * The amplifier drives the mirror's gate, so the mirror input is the common-source stage of the
 * local loop and the source keeps 0.5 V of headroom at ss_cold; a follower under a diode did not fit.
 XMP1 s g vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
-* 7.5 kOhm, 67 uA at 0.5 V for 530 uA out of the source: 5.5 kOhm of rsil and 2 kOhm of rppd
-* Their mixed +2300 ppm/K cancels the integrator's -2300 ppm/K, so the crossover does not move with
+* 8.6 kOhm, 62 uA at 0.54 V for 500 uA out of the source: 6.3 kOhm of rsil and 2.3 kOhm of rppd
+* Larger than the 6.4 kOhm of the first design: a smaller Gm leaves the local loop more gain in
+* the dark, and the phase margin at ff_cold needed both.
+* Together they have +2300 ppm/K, which cancels the integrator's -2300 ppm/K, so the crossover does not move with
 * temperature and only the process spread remains between ss (slowest settling) and ff (least margin).
-XRV1 s rv1 vss rsil w=0.5u l=65u
-XRV2 rv1 rv2 vss rsil w=0.5u l=65u
-XRV3 rv2 rv3 vss rsil w=0.5u l=65u
-XRV4 rv3 rv4 vss rsil w=0.5u l=65u
-XRV5 rv4 rv5 vss rsil w=0.5u l=65u
-XRV6 rv5 rv6 vss rsil w=0.5u l=65u
-XRV7 rv6 vss vss rppd w=1u l=7.5u
+XRV1 s rv1 vss rsil w=0.5u l=75u
+XRV2 rv1 rv2 vss rsil w=0.5u l=75u
+XRV3 rv2 rv3 vss rsil w=0.5u l=75u
+XRV4 rv3 rv4 vss rsil w=0.5u l=75u
+XRV5 rv4 rv5 vss rsil w=0.5u l=75u
+XRV6 rv5 rv6 vss rsil w=0.5u l=75u
+XRV7 rv6 vss vss rppd w=1u l=8.6u
 XHG g run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* source, 1 to 8 of the mirror input, with a two-stage 1 MHz filter on its gate
+* source, 1 to 8 of the mirror input, with a two-stage filter on its gate
+* The second section has four times the resistance and a quarter of the capacitance (with the
+* source's gate), so the sections barely load each other and the lower pole sits near 0.6/RC, not 0.38/RC.
 XRM1 g m1 vss rhigh w=0.5u l=59u
 XCM1 m1 vdd cap_cmim w=25.8u l=25.8u
-XRM2 m1 gs vss rhigh w=0.5u l=59u
-XCM2 gs vdd cap_cmim w=25.8u l=25.8u
+XRM2 m1 gs vss rhigh w=0.5u l=236u
+XCM2 gs vdd cap_cmim w=10.7u l=10.7u
 XMS in gs vdd vdd sg13_lv_pmos w=32u l=0.3u ng=16
 * 450 uA with 0.38 V across it at ss_cold; 15 fF on in with its gate held by the filter
 XHS gs run vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -271,9 +271,9 @@ the specified one. circuit/offset_loop.spice holds the integrator in reset and t
 is low, releases them about 2.3 us after the bias is up through an RC timer, and precharges the sense
 node from ``out`` while held.
 
-The loop's rows are being added to signoff/postdiode_tia.toml, to run at tt, ss_cold, ss_hot,
-ff_cold and ff_hot, with 20 samples on the ``loop`` and ``loop_transient`` benches and nominal devices on
-the overload, power and null decks.
+The loop's rows are in signoff/postdiode_tia.toml, at tt, ss_cold, ss_hot, ff_cold and ff_hot, with 20
+samples on the ``loop`` bench (which also runs the steps and wake-ups of benches/loop_steps.py, so that
+each sample is trimmed once) and nominal devices on the overload, power and null benches.
 
 .. list-table::
    :header-rows: 1
@@ -287,56 +287,56 @@ the overload, power and null decks.
      - ``loop.dc_range_ua`` at least 250 uA: small-signal Zt within 1 dB of dark and the mean of
        out - outb within 3 mV up to that average current
      - ``loop`` (benches/loop_bench.py)
-     - bench in place; row to be added
+     - row in place
    * - ``loop_bandwidth``
      - ``loop.bw_loop_ghz`` at least 1.5 GHz, loop on, dark and 2 uA
      - ``loop``
-     - bench in place; row to be added
+     - row in place
    * - ``loop_noise``
      - ``loop.noise_loop_na`` at most 300 nA, loop on, dark and 2 uA
      - ``loop``
-     - bench in place; row to be added
+     - row in place
    * - ``loop_low_corner``
      - ``loop.low_corner_khz`` at most 250 kHz, the larger of the corners at 2 uA and at 250 uA
      - ``loop``
-     - bench in place; row to be added
+     - row in place
    * - ``loop_phase_margin``
      - ``loop.pm_loop_deg`` at least 60 deg at 0 and 250 uA, by Tian's probe between the source and
        ``in``
      - ``loop``
-     - bench in place; row to be added
+     - row in place
    * - ``loop_offset``
      - ``loop.offset_loop_mv`` at most 3 mV, from the operating point of each sample
      - ``loop``
-     - bench in place; row to be added
+     - row in place
    * - ``loop_settling``
-     - ``loop_transient.settle_us`` at most 20 us, 0 to 100 uA and back, each sample against its own
+     - ``loop.settle_us`` at most 20 us, 0 to 100 uA and back, each sample against its own
        final value
-     - ``loop_transient`` (benches/loop_transient_bench.py)
-     - bench in place; row to be added
+     - ``loop`` (benches/loop_steps.py)
+     - row in place
    * - ``loop_wake_up``
-     - ``loop_transient.wake_up_loop_us`` at most 20 us, from ``en`` rising with ``loop_en`` high and
-       from a 1 us supply ramp with both tied high, 50 ns maximum step
-     - ``loop_transient``
-     - bench in place; row to be added
+     - ``loop.wake_up_loop_us`` at most 20 us, from ``en`` rising with ``loop_en`` high and
+       from a 1 us supply ramp with both tied high, 100 ns maximum step
+     - ``loop``
+     - row in place
    * - ``loop_source_peak``
-     - ``loop_transient.wake_source_peak_ua``, the source's largest current during wake-up, against
-       its full scale of about 500 uA
-     - ``loop_transient``
-     - bench in place; row to be added
+     - ``loop.wake_source_peak_ua``, the source's largest current during wake-up, against
+       its full scale of about 500 uA, at most 50 uA
+     - ``loop``
+     - row in place
    * - ``loop_power``
      - power of the loop at most 0.2 mW at tt
      - benches/loop_power.sp
-     - to be added with the row
+     - row in place
    * - ``overload_errors``, ``overload_eye``
      - PRBS7 at 2.5 Gb/s, 250 uA average, 10 dB extinction, from the operating point at the pattern's
        mean with one pattern of pre-roll; the plan's budget is no errors and an eye of at least 50%
      - benches/overload_bench.py
-     - to be added with the rows
+     - rows in place
    * - ``loop_null``
      - the row that the planted fault tests/faults/loop_sense_swapped.patch is aimed at
      - benches/loop_null.sp
-     - to be added with the row and the fault
+     - row and fault in place
 
 .. list-table::
    :header-rows: 1
@@ -355,10 +355,12 @@ the overload, power and null decks.
      - high
      - The hold above: while lon is low the integrator's node follows the sense node and the gates of
        the mirror and the source sit at vdd. The timer's sink runs from vbn, so a supply ramp passes
-       through the same hold. No clamp device: the V-to-I's 6.4 kOhm sets the source's full scale near
-       500 uA, and the source's peak during wake-up is read against it.
-     - ``loop_transient`` bench: ``wake_up_loop_us`` and ``wake_source_peak_ua``, to be added with rows
-       ``loop_wake_up`` and ``loop_source_peak``; the residual offset to be added with ``loop_offset``.
+       through the same hold. The integrator's output is the V-to-I node ``s``, which spans only the
+       source's range (0 V, source off, to about 0.55 V at full scale), so it cannot wind past either
+       end; a 1.2 pF Miller capacitor keeps the local loop out of a relaxation cycle after a large step
+       (doc/failures/loop_relaxation_cycle.rst).
+     - ``loop`` bench: rows ``loop_wake_up`` and ``loop_source_peak`` (at most 50 uA, a tenth of full
+       scale), and ``loop_offset``; the ``loop_null`` deck wakes the untrimmed loop at 100 uA.
        doc/failures/loop_wake_up_from_supply.rst.
    * - L2
      - Source degeneration does not fit at ss_cold: with ``in`` at 0.73 V the source has 0.35 V, so Rs is
@@ -366,22 +368,22 @@ the overload, power and null decks.
        against the 8:1 that a 31 to 250 kHz corner allows.
      - high
      - Current-mode source: a PMOS mirror, 1 to 8, whose input device is the common-source stage of a
-       local loop that forces the integrator's voltage across 6.4 kOhm of rppd, so the corner follows a
-       resistor and a capacitor. The output device carries 450 uA with 0.38 V across it at ss_cold and
-       puts about 15 fF on ``in``. A 3.7 uA standing current into ``inr`` lets the loop correct an offset
-       of either sign.
-     - ``loop`` bench: ``low_corner_khz``, ``bw_loop_ghz`` and ``dc_range_ua``; ``loop_transient`` bench:
-       ``settle_us``. To be added with rows ``loop_low_corner``, ``loop_bandwidth``, ``loop_dc_range``
-       and ``loop_settling``. doc/failures/loop_source_follower_headroom.rst.
+       local loop that forces the integrator's voltage across 8.6 kOhm of rsil and rppd, so the corner
+       follows resistors and a capacitor, with the two resistors' temperature coefficients cancelling.
+       The output device carries 450 uA with 0.38 V across it at ss_cold and puts about 15 fF on ``in``.
+       A 4 uA standing current into ``inr`` lets the loop correct an offset of either sign.
+     - ``loop`` bench, rows ``loop_low_corner``, ``loop_bandwidth``, ``loop_dc_range``,
+       ``loop_settling`` and ``loop_phase_margin``. doc/failures/loop_source_follower_headroom.rst and
+       loop_phase_margin_in_the_dark.rst.
    * - L3
      - A PRBS run that starts at the first bit, or a 40 us settling run at 1 ps steps, takes hours a
        corner and breaks CI's time.
      - high
      - Overload from the operating point at the PRBS7 mean with one pattern of pre-roll; settling and
-       wake-up as DC steps with a 50 ns maximum step; residual offset from the operating point.
-     - The ``loop`` and ``loop_transient`` benches as they stand; the overload run to be added with
-       ``overload_errors`` and ``overload_eye``. CI's time on a clean clone with the loop rows in place
-       is not measured yet.
+       wake-up as DC steps with a 100 ns maximum step in the loop bench's own session (one trim a
+       sample); residual offset from the operating point.
+     - The ``loop`` and ``overload`` benches. The only whole CI run with the loop rows in place ran
+       twice over in one folder at once and is no measure of CI's time; a clean run is still to be made.
    * - L4
      - At 250 uA average with 10 dB extinction (455 uA and 45 uA) the stage compresses: ``out`` would
        swing above its ceiling at ss_cold and leave the cascode about 0.12 V, and the loop removes only
@@ -389,15 +391,15 @@ the overload, power and null decks.
      - medium
      - Overload judged as large-signal rows at the mean through the CML pair. A gain reduction engaged
        by the source's current comes in only if the eye closes there.
-     - benches/overload_bench.py at the five corners, nominal devices: to be added with
-       ``overload_errors`` and ``overload_eye``.
+     - benches/overload_bench.py at the five corners, nominal devices: rows ``overload_errors`` and
+       ``overload_eye``.
    * - L5
      - Settling judged from zero can be unreachable: a sample with 2.9 mV of residual offset must settle
        to 0.1 mV of zero, and one at exactly 3 mV never settles.
      - medium
      - Each sample's settling is judged against its own final value, the mean of its last microsecond,
        which must itself hold within a quarter of the 3 mV.
-     - ``loop_transient`` bench, ``settle_us``, to be added with row ``loop_settling``;
+     - ``loop`` bench, ``settle_us``, row ``loop_settling`` with 20 samples at every corner;
        tests/test_settling.py.
 
 Drawn core, model and datasheet
