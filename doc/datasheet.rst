@@ -21,7 +21,7 @@ Figures below come from one CI run (``.ci/run`` in a fresh clone of commit c548a
 ``signoff run signoff/postdiode_tia.toml`` made every row, unless a row names another run. "Extracted"
 means tia_stages and rf_array simulated from their drawn and extracted layouts (capacitance), the
 other blocks as schematics with junction areas, and the metal between blocks as estimated wire loads.
-Rows with samples ran 20 fixed-seed mismatch samples at each corner they name. The four plots are made
+Rows with samples ran 20 fixed-seed mismatch samples at each corner they name. The plots are made
 by scripts/datasheet_plots.py (``make plots``) from that run's folders; CI makes them again from its own
 run.
 
@@ -404,6 +404,53 @@ rail, and the macro draws leakage only: at most 0.50 uA from vdd at ff_hot and 1
 corner and crossing). The ibias pin is pulled to vss while `en` is low, so the lane's bias source must be
 switched off with `en` or its current flows to ground through the pin. After `en` rises, `out` settles
 within 2 mV in 171 to 240 ns, and `outb`, behind its low-pass, in 597 to 791 ns.
+
+Offset loop mode
+----------------
+
+With `loop_en` and `en` high the offset loop feeds `in` with the average photocurrent, so that the stage
+keeps its dark operating point and `out - outb` is zero-mean at the CML pair. It senses `out` against
+`outb` through a 1.09 MOhm / 3 pF low-pass (rhigh and MIM), integrates the difference with the same
+network on the amplifier's other input, so that the integrator's zero cancels, and drives a 1:8 PMOS
+mirror whose input device is the common-source stage of a local loop across 8.6 kOhm of rsil and rppd.
+The source's gate sits behind a two-stage low-pass. A standing 4 uA into `inr` makes the loop bipolar
+around zero in the dark. While `lon` is low the integrator is reset to the sense node, the source's and
+mirror's gates sit at vdd, and an RC timer from the bias releases them about 2.3 us after the bias is
+up; the sense node is precharged from `out` while held. The loop draws about 0.03 mW at tt. With
+`loop_en` low it is off and held and every row above holds in that state; the model covers only that
+state. The loop is simulated from its schematic.
+
+================================================  ==============  ==================  ========
+Row (loop on)                                     Limit           Worst               Where
+================================================  ==============  ==================  ========
+DC range, Zt within 1 dB and mean within 3 mV     >= 250 uA       500 uA, every run   all
+Bandwidth, dark and 2 uA                          >= 1.5 GHz      1.65 GHz            ss_hot
+Input noise, dark and 2 uA                        <= 300 nA rms   285 nA rms          ff_hot
+Low-frequency corner, 2 uA and 250 uA             <= 250 kHz      93 kHz              ff_hot
+Phase margin of the loop, 0 and 250 uA            >= 60 deg       69.5 deg            ff_cold
+Residual offset                                   <= 3 mV         1.66 mV             ff_hot
+Settling, 0 to 100 uA and back, within 3 mV       <= 20 us        16.5 us             ss_cold
+Wake-up, en and 1 us supply ramp, within 3 mV     <= 20 us        8.6 us              ss_hot
+Source's peak during wake-up                      <= 50 uA        13.6 uA             ff_hot
+Loop power, dark                                  <= 0.2 mW       0.03 mW             tt
+Overload errors, PRBS7 250 uA avg, 10 dB ext.     0               0                   all
+Overload eye at the CML pair                      >= 50%          89.1%               ff_hot
+================================================  ==============  ==================  ========
+
+The loop bench ran 20 fixed-seed samples at each locked corner and the overload and power benches
+nominal devices (``signoff sim`` at commit a1ebb3a, 2026-12-23). The loop adds 70 to 90 nA to the input
+noise at ff_hot, more than the plan's 60 nA: most is the source's own noise at its dark current
+(standing 4 uA plus the photocurrent). At overload the stage compresses at the slow corners (the ones
+reach 253 mV against 317 mV linear at ss_cold) and the time average of `out - outb` sits 10 to 30 mV
+below zero, since the mean of a compressed waveform is not its value at the mean current; the eye is
+judged at the output's mean.
+
+.. image:: datasheet_loop_range.png
+
+Midband Zt and the mean of `out - outb` against average photocurrent, loop off (dashed) and on (solid),
+at tt and ss_cold, nominal devices (``loop`` bench; ``make plots`` from a signoff run). With the loop
+off, the mean rises by Iph times Zt and Zt falls as `out` nears its ceiling; with it on, both stay at
+their dark values to 500 uA.
 
 Behavioural model
 -----------------

@@ -34,7 +34,7 @@ wideband noise out of the signal band. The offset DAC sinks 2.1 uA steps from ei
 
 In the dark `out` equals `outb`. Photocurrent drawn out of `in` raises `out` above that dark level by
 Iph times Zt, so the CML pair sees a unipolar signal whose mean it must remove; the post-amplifier does
-that, and the on-chip offset loop of later work will do it on the die. The function bench therefore
+that, or the on-chip offset loop does it on the die when `loop_en` is high. The function bench therefore
 decides each bit against the mean of the output waveform, not against zero.
 
 ## Results
@@ -84,6 +84,18 @@ the four crossings (doc/crossings.rst).
 The decoder rows are from `signoff sim signoff/postdiode_tia.toml logic` and `... flow` at commit
 9ef403c (2026-12-23), with loop_en in the decoder; the other rows are from the CI run above.
 
+Since that CI run the vbp filter holds the load's gate over the band (design review E1), the damping
+capacitor grew from 7.0 to 13.1 fF, and the offset loop's devices sit on `in` (about 15 fF of source)
+and `out` (the sense resistor) while it is off. A `signoff run signoff/postdiode_tia.toml` of that
+circuit (2026-12-23, working tree after commit 2af9471 with the vbp change merged, the loop in its first
+sizing; the later resizing changes no device that conducts with the loop off) met every locked row, with
+these worst figures where they moved: Zt 63.33 to 63.77 dBOhm, bandwidth 1.66 GHz (ss_hot sample 6) and
+1.67 GHz at the crossings, peaking 1.23 dB (ff_cold sample 19), 1.26 dB at the crossings and 1.27 dB over
+every code, input noise 272 nA (ff_hot sample 6), offset 2.17 mV, model peaking 1.32 dB, wake-up from en
+855 ns (ss_hot), power 2.14 mW. The loop's capacitance costs about 3.5% of bandwidth at ss_hot (1.69
+against 1.75 GHz with nominal devices), the larger damping capacitor most of the rest. A whole CI run
+of the present commit is still to be made.
+
 The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
 most 1.3 dB, bandwidth at least 1.7 GHz, two gain codes to spare at each end) hold on the extracted core
 at every corner, crossing and sample; the gain code runs from 2 to 13. The stretch rows are missed:
@@ -92,6 +104,43 @@ On the circuit of that run the Abidi row is out of reach under the sweep's own c
 recorded attempts; after the vbp filter change the sweep reads 1.913 dB at tt, and the record no longer
 shows such a bound (doc/abidi_sweep.rst). It is the only row left in `signoff/pending`, with its best
 figure and its attempts; `make check` prints that list.
+
+## Offset loop mode
+
+With `loop_en` high (and `en` high) the offset loop (circuit/offset_loop.spice) senses the mean of `out`
+against `outb` through a 1.09 MOhm / 3 pF low-pass, integrates it, and feeds `in` through a PMOS
+source with the average photocurrent, so the stage keeps its dark operating point and `out - outb` is
+zero-mean at the CML pair. The source is a 1:8 mirror whose input device is the common-source stage of
+a local loop that forces the integrator's voltage across 8.6 kOhm of rsil and rppd, so the loop's
+corner follows resistors and a capacitor, not a device's gm; a 4 uA standing current into `inr` lets it
+correct an offset of either sign. While `lon` is low the integrator is held in reset with the source off;
+an RC timer fed from the bias releases it about 2.3 us after the bias is up, so a supply ramp with both
+pins tied high passes through the same hold. With `loop_en` low the loop is off and held, and every
+locked row, the trim and the specified benches run in that state. The loop is simulated from its
+schematic: it is not drawn yet. The Verilog-A model covers `loop_en` low only.
+
+The loop's rows are the project's own (signoff/postdiode_tia.toml). The figures below are from
+`signoff sim signoff/postdiode_tia.toml loop --corner C --samples 20` at each locked corner (20
+fixed-seed samples) and from nominal runs of the overload, loop_power and loop_null benches at each of
+their corners, all on the circuit of commit a1ebb3a (2026-12-23) with the extracted core; the null row's
+40 us run was made at ss_cold and ss_hot only (0.18 and 0.15 mV), the 25 us run before it read 0.14 to
+0.24 mV at the other corners. No whole CI run of this circuit has been made yet.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| DC range, Zt within 1 dB and mean within 3 mV | at least 250 uA | 500 uA, the top of the sweep, in every sample | every corner | schematic loop, extracted core |
+| Bandwidth, loop on, dark and 2 uA | at least 1.5 GHz | 1.65 GHz | ss_hot | schematic loop, extracted core |
+| Input noise, loop on, dark and 2 uA | at most 300 nA rms | 285 nA rms | ff_hot | schematic loop, extracted core |
+| Low-frequency corner of out - outb, 2 uA and 250 uA | at most 250 kHz | 93 kHz | ff_hot | schematic loop, extracted core |
+| Phase margin of the loop, 0 and 250 uA | at least 60 deg | 69.5 deg | ff_cold | schematic loop, extracted core |
+| Residual offset, loop on | at most 3 mV | 1.66 mV | ff_hot | schematic loop, extracted core |
+| Settling, 0 to 100 uA and back, within 3 mV | at most 20 us | 16.5 us | ss_cold | schematic loop, extracted core |
+| Wake-up, from en and from a 1 us supply ramp, within 3 mV | at most 20 us | 8.6 us | ss_hot | schematic loop, extracted core |
+| Source's peak during wake-up | at most 50 uA | 13.6 uA | ff_hot | schematic loop, extracted core |
+| Power of the loop, dark | at most 0.2 mW | 0.03 mW | tt | schematic loop, extracted core |
+| Overload, PRBS7 at 250 uA average, 10 dB extinction: errors | 0 | 0 | every corner | schematic loop, extracted core |
+| Overload: eye at the CML pair | at least 50% | 89.1% | ff_hot | schematic loop, extracted core |
+| Loop null, untrimmed, 100 uA, 40 us run (the planted fault's row) | at most 3 mV | 0.18 mV | ss_cold | schematic loop, extracted core |
 
 ## Layout
 
