@@ -73,8 +73,9 @@ XMP1 s g vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
 * 8.6 kOhm, 62 uA at 0.54 V for 500 uA out of the source: 6.3 kOhm of rsil and 2.3 kOhm of rppd
 * Larger than the 6.4 kOhm of the first design: a smaller Gm leaves the local loop more gain in
 * the dark, and the phase margin at ff_cold needed both.
-* Together they have +2300 ppm/K, which cancels the integrator's -2300 ppm/K, so the crossover does not move with
-* temperature and only the process spread remains between ss (slowest settling) and ff (least margin).
+* Together they have +2300 ppm/K, which cancels the integrator's -2300 ppm/K, so the crossover
+* does not move with temperature and only the process spread remains between ss (slowest settling)
+* and ff (least margin).
 XRV1 s rv1 vss rsil w=0.5u l=75u
 XRV2 rv1 rv2 vss rsil w=0.5u l=75u
 XRV3 rv2 rv3 vss rsil w=0.5u l=75u
