@@ -17,7 +17,7 @@ binary current DAC on either input trims the offset, a 4-bit code trims the gain
 decoder of kit cells gates every bias with `en`. Each die is trimmed once at 27 C and 1.2 V by the
 test floor's script (tia/trim.py) and then holds its codes over supply and temperature.
 
-Figures below come from one CI run (``.ci/run`` in a fresh clone of commit c548a60, 2026-12-23), whose
+Figures below come from one CI run (``.ci/run`` in a fresh clone of commit b8a67f2, 2026-12-23), whose
 ``signoff run signoff/postdiode_tia.toml`` made every row, unless a row names another run. "Extracted"
 means tia_stages and rf_array simulated from their drawn and extracted layouts (capacitance), the
 other blocks as schematics with junction areas, and the metal between blocks as estimated wire loads.
@@ -122,48 +122,48 @@ Results
      - Run and source
    * - Transimpedance after trim
      - 63.0 to 64.0 dBOhm
-     - 63.25 to 63.74 dBOhm
+     - 63.33 to 63.77 dBOhm
      - ss_cold sample 4, ff_hot sample 20
      - ``trim``, extracted
    * - Transimpedance, crossings
      - 63.0 to 64.0 dBOhm
-     - 63.32 to 63.72 dBOhm
-     - ss_bcs_cold, ff_wcs_cold
+     - 63.37 to 63.77 dBOhm
+     - ss_bcs_cold, ff_wcs_cold sample 12
      - ``trim``, extracted
    * - Bandwidth with the bond
      - at least 1.5 GHz
-     - 1.78 GHz
+     - 1.66 GHz
      - ss_hot sample 6
      - ``trim``, extracted
    * - Bandwidth, crossings
      - at least 1.5 GHz
-     - 1.75 GHz
+     - 1.67 GHz
      - ss_bcs_hot sample 6
      - ``trim``, extracted
    * - Peaking with the bond
      - at most 1.5 dB
-     - 0.95 dB
-     - tt sample 19
+     - 1.22 dB
+     - ff_cold sample 19
      - ``trim``, extracted
    * - Peaking, crossings and every gain code
      - at most 1.5 dB
-     - 1.13 dB, 1.14 dB
-     - ff_wcs_cold
+     - 1.26 dB, 1.26 dB
+     - ff_wcs_cold sample 19
      - ``trim``, ``peaking_codes``, extracted
    * - Input noise, 100 kHz to 1.5 GHz
      - at most 300 nA rms
-     - 263.7 nA rms
-     - ss_hot sample 14
+     - 271.5 nA rms
+     - ff_hot sample 6
      - ``trim``, extracted
    * - Offset after trim
      - at most 4 mV
-     - 2.15 mV
+     - 2.17 mV
      - ff_hot sample 4
      - ``trim``, extracted
    * - Offset untrimmed (reported)
      - none
      - 8.63 mV
-     - tt sample 14
+     - largest of 100 samples
      - ``trim``, extracted
    * - Trim converges
      - 1
@@ -172,13 +172,13 @@ Results
      - ``trim``, extracted
    * - Zt change from 1.2 to 1.08 V, one die
      - at most 0.3 dB
-     - 0.23 dB
-     - ss_hot sample 17
+     - 0.24 dB
+     - ss_cold sample 17
      - ``trim``, extracted
    * - Tester load on the trim reading
      - at most 0.3 mV
      - 0.11 mV
-     - ss_cold sample 7
+     - ss_cold sample 4
      - ``trim``, extracted
    * - Power at tt, CML pair excluded
      - at most 7 mW
@@ -187,7 +187,7 @@ Results
      - ``power``, extracted
    * - Eye opening, 2.5 Gb/s PRBS7
      - at least 70%
-     - 96.0% (84.7% at ff_wcs_cold)
+     - 97.8% (93.1% at ss_bcs_hot)
      - tt
      - ``function``, extracted
    * - Bit errors
@@ -197,42 +197,42 @@ Results
      - ``function``, extracted
    * - Phase margin, signal and replica loops
      - at least 45 deg
-     - 58.4 deg, 59.0 deg
-     - ff_wcs_cold, ff_cold
+     - 55.7 deg, 57.6 deg
+     - ff_cold, ff_cold
      - ``stability``, extracted
    * - Start-up after a 1 us supply ramp
      - at most 1000 ns
-     - 392 ns
+     - 393 ns
      - ss_cold
      - ``startup``, extracted
    * - M1's drain over its saturation voltage, 1.0 to 1.32 V
      - at least 30 mV
-     - 46.5 mV
-     - ff_cold sample 6
+     - 44.8 mV
+     - ff_cold sample 3
      - ``headroom``, extracted
    * - Power-down supply current, en low
      - at most 5 uA
-     - 0.50 uA
+     - 0.54 uA
      - ff_hot
      - ``enable``, extracted
    * - Wake-up from en rising, both outputs within 2 mV
      - at most 1000 ns
-     - 791 ns
-     - ff_wcs_cold
+     - 855 ns
+     - ss_hot
      - ``enable``, extracted
    * - Model bandwidth against the transistors
      - within 10%
-     - 3.2%
-     - ff_hot, code 15
+     - 2.2%
+     - ff_wcs_cold
      - ``model``, model against extracted
    * - Model peaking with the bond
      - at most 1.5 dB
-     - 1.15 dB
-     - ff_wcs_cold
+     - 1.32 dB
+     - ff_cold
      - ``model``, model
    * - Abidi sizing penalty
      - at most 0.5 dB
-     - 2.39 dB, unmet
+     - 1.91 dB, unmet
      - tt
      - ``sweep``, scaled schematic of the stage with extracted wiring
    * - Decoder bench: failures, unknown outputs
@@ -255,10 +255,11 @@ The decoder rows are from ``signoff sim signoff/postdiode_tia.toml logic`` and `
 9ef403c (2026-12-23), with loop_en in the decoder: the logic bench runs every code with loop_en both ways,
 and loop_en at 0, 1, x and z with en low.
 
-The stretch rows are missed: bandwidth 2 GHz (1.78 GHz at ss_hot) and noise 200 nA (199 to 264 nA). On
-the circuit of this run the Abidi row is out of reach under the sweep's own conditions after three
-recorded attempts; after the vbp filter change the sweep reads 1.913 dB at tt, and the record no longer
-shows such a bound (doc/abidi_sweep.rst). The row stays printed as unmet in ``signoff/pending``.
+The stretch rows are missed: bandwidth 2 GHz (1.66 GHz at ss_hot) and noise 200 nA (208 to 272 nA).
+The bandwidth fell from 1.78 GHz in the run of c548a60: the damping capacitor grew from 7.0 to 13.1 fF
+once vbp was held over the band, and the offset loop's source puts about 15 fF on `in` while off
+(about 3.5% at ss_hot). The Abidi row's three attempts were recorded before the vbp filter change; the
+sweep now reads 1.91 dB at tt, and the record no longer shows a bound (doc/abidi_sweep.rst). The row stays printed as unmet in ``signoff/pending``.
 
 .. image:: datasheet_transimpedance.png
    :alt: transimpedance against frequency at the five corners
@@ -276,7 +277,7 @@ The output noise density between `out` and `outb` over the magnitude of Zt(f) (`
 CI run). Below 10 MHz the density rises with flicker noise and the noise that the replica's low-pass
 passes under its corner near 1 MHz; above 1 GHz it rises as the amplifier's voltage noise works into the
 input capacitance. The model's noise is white, so it has no low-frequency rise; integrated to 1.5 GHz
-it reads 228.6 nA against the transistors' 233.7 nA at tt.
+it reads 236 nA against the transistors' 242.4 nA at tt.
 
 The contributions by block come from ``make noise-table`` (doc/noise_contributions.rst, 2026-12-23):
 the whole circuit at tt, 1.2 V, nominal devices, the drawn cells as their schematics with their
@@ -339,16 +340,16 @@ corner.
      - Q i_n (average photocurrent)
      - Q i_n / R
      - Sensitivity
-   * - tt
-     - 238.1 nA rms
-     - 1.43 uA
-     - 1.59 uW
-     - -28.0 dBm
-   * - ss_hot (worst)
-     - 263.7 nA rms
-     - 1.58 uA
-     - 1.76 uW
-     - -27.5 dBm
+   * - tt sample 14 (worst at tt)
+     - 246.9 nA rms
+     - 1.48 uA
+     - 1.65 uW
+     - -27.8 dBm
+   * - ff_hot sample 6 (worst)
+     - 271.5 nA rms
+     - 1.63 uA
+     - 1.81 uW
+     - -27.4 dBm
 
 The figure holds only where the decision circuit limits the noise to about the 1.5 GHz of the
 integration. ``make sensitivity`` (doc/sensitivity.rst, model, 2026-12-23) runs 8128 bits of PRBS7
@@ -359,7 +360,7 @@ model noise. With the model's noise up to 20 GHz the same Q needs about 2.7 dB m
 .. image:: datasheet_eye.png
    :alt: eye at the CML pair at ff_wcs_cold
 
-The eye at the CML pair at the corner with the smallest opening, ff_wcs_cold, 20 uA PRBS7 at 2.5 Gb/s,
+The eye at the CML pair at the corner with the smallest opening, ss_bcs_hot, 20 uA PRBS7 at 2.5 Gb/s,
 after trim (``function`` bench of the CI run, extracted core).
 
 Test floor
@@ -437,8 +438,8 @@ Overload errors, PRBS7 250 uA avg, 10 dB ext.     0               0             
 Overload eye at the CML pair                      >= 50%          89.1%               ff_hot
 ================================================  ==============  ==================  ========
 
-The loop bench ran 20 fixed-seed samples at each locked corner and the overload and power benches
-nominal devices (``signoff sim`` at commit a1ebb3a, 2026-12-23). The loop adds 70 to 90 nA to the input
+From the CI run of b8a67f2 (2026-12-23): the loop bench ran 20 fixed-seed samples at each locked corner,
+the overload and power benches nominal devices. The loop adds 70 to 90 nA to the input
 noise at ff_hot, more than the plan's 60 nA: most is the source's own noise at its dark current
 (standing 4 uA plus the photocurrent). At overload the stage compresses at the slow corners (the ones
 reach 253 mV against 317 mV linear at ss_cold) and the time average of `out - outb` sits 10 to 30 mV

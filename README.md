@@ -39,71 +39,60 @@ decides each bit against the mean of the output waveform, not against zero.
 
 ## Results
 
-The figures, but for the decoder rows, are from the `signoff run` of each configuration in signoff/ that
-`.ci/run` made in a fresh clone of commit c548a60 on 2026-12-23 (about 15 minutes on 8 cores);
-doc/datasheet.rst has the same run in more detail, with the trim codes, the noise contributions and the
-sensitivity. tia_stages and rf_array are drawn and run as their extracted netlists (capacitance); the
-other blocks are schematics with junction areas, and `core_wiring` holds the estimated metal between
-blocks. Each die is trimmed at 27 C and 1.2 V and then held at the corner. Rows with samples ran 20
-fixed-seed mismatch samples at each corner they name: the five locked corners, and for the crossing rows
-the four crossings (doc/crossings.rst).
+The figures are from the `signoff run` of each configuration in signoff/ that `.ci/run` made in a fresh
+clone of commit b8a67f2 on 2026-12-23 (21 minutes on 8 cores; postdiode_tia SIGNOFF OPEN with only the
+Abidi row open, tia_stages and rf_array SIGNOFF PASS). doc/datasheet.rst has more detail. tia_stages and
+rf_array are drawn and run as their extracted netlists (capacitance); the other blocks, the offset loop
+among them, are schematics with junction areas, and `core_wiring` holds the estimated metal between
+blocks, which is why signoff calls each row "met on the schematic". Each die is trimmed at 27 C and
+1.2 V and then held at the corner. Rows with samples ran 20 fixed-seed mismatch samples at each corner
+they name: the five locked corners, and for the crossing rows the four crossings (doc/crossings.rst).
+Every specified row ran with `loop_en` low.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.25 to 63.74 dBOhm | ss_cold sample 4, ff_hot sample 20 | extracted core |
-| Transimpedance, crossings | 63.0 to 64.0 dBOhm | 63.32 to 63.72 dBOhm | ss_bcs_cold sample 9, ff_wcs_cold sample 11 | extracted core |
-| Bandwidth with the bond | at least 1.5 GHz | 1.78 GHz | ss_hot sample 6 | extracted core |
-| Bandwidth, crossings | at least 1.5 GHz | 1.75 GHz | ss_bcs_hot sample 6 | extracted core |
-| Peaking with the bond | at most 1.5 dB | 0.95 dB | tt sample 19 | extracted core |
-| Peaking, crossings | at most 1.5 dB | 1.13 dB | ff_wcs_cold sample 19 | extracted core |
-| Peaking at every gain code | at most 1.5 dB | 1.14 dB | ff_wcs_cold sample 1 | extracted core |
-| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 264 nA rms | ss_hot sample 14 | extracted core |
-| Offset after trim | at most 4 mV | 2.15 mV | ff_hot sample 4 | extracted core |
-| Offset untrimmed (reported) | none | 8.63 mV | tt sample 14 | extracted core |
+| Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.33 to 63.77 dBOhm | both ends in the samples; 63.77 at ff_hot sample 20 | extracted core |
+| Transimpedance, crossings | 63.0 to 64.0 dBOhm | 63.37 to 63.77 dBOhm | 63.77 at ff_wcs_cold sample 12 | extracted core |
+| Bandwidth with the bond | at least 1.5 GHz | 1.66 GHz | ss_hot sample 6 | extracted core |
+| Bandwidth, crossings | at least 1.5 GHz | 1.67 GHz | ss_bcs_hot sample 6 | extracted core |
+| Peaking with the bond | at most 1.5 dB | 1.22 dB | ff_cold sample 19 | extracted core |
+| Peaking, crossings | at most 1.5 dB | 1.26 dB | ff_wcs_cold sample 19 | extracted core |
+| Peaking at every gain code | at most 1.5 dB | 1.26 dB | ff_wcs_cold sample 19 | extracted core |
+| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 272 nA rms | ff_hot sample 6 | extracted core |
+| Offset after trim | at most 4 mV | 2.17 mV | ff_hot sample 4 | extracted core |
+| Offset untrimmed (reported) | none | 8.63 mV | largest of 100 samples | extracted core |
 | Trim converges | 1 | 1 in all 180 samples | every corner and crossing | extracted core |
-| Power at tt, CML load excluded | at most 7 mW | 2.14 mW | tt | extracted core |
-| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 96.0% | tt | extracted core |
-| Bit errors | 0 | 0 | every corner and crossing | extracted core |
-| Phase margin, signal loop | at least 45 deg | 58.4 deg | ff_wcs_cold | extracted core |
-| Phase margin, replica loop | at least 45 deg | 59.0 deg | ff_cold | extracted core |
-| Start-up settling after a 1 us ramp | at most 1000 ns | 392 ns | ss_cold | extracted core |
-| Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_cold sample 7 | extracted core |
-| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 46.5 mV | ff_cold sample 6 | extracted core |
-| Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.23 dB | ss_hot sample 17 | extracted core |
-| Abidi sizing penalty | at most 0.5 dB | 2.39 dB, unmet | tt | scaled schematic of the stage, extracted wiring |
+| Power at tt, CML load excluded, loop off | at most 7 mW | 2.14 mW | tt | extracted core |
+| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 97.8% | tt | extracted core |
+| Bit errors | 0 | 0 | every corner | extracted core |
+| Phase margin, signal loop | at least 45 deg | 55.7 deg | ff_cold | extracted core |
+| Phase margin, replica loop | at least 45 deg | 57.6 deg | ff_cold | extracted core |
+| Start-up settling after a 1 us ramp | at most 1000 ns | 393 ns | ss_cold | extracted core |
+| Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_cold sample 4 | extracted core |
+| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 44.8 mV | ff_cold sample 3 | extracted core |
+| Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.24 dB | ss_cold sample 17 | extracted core |
+| Zt at 100 kHz over Zt at 100 MHz (flatness) | at most 1.015 | 1.0097 | ff_hot sample 3 | extracted core |
+| Abidi sizing penalty | at most 0.5 dB | 1.91 dB, unmet | tt | scaled schematic of the stage, extracted wiring |
 | Open-loop gain of tia_stages (extracted) | at least 13 | 17.5 | ss_cold | extracted cell |
 | rf_array switch drift, codes 0, 7, 15 (extracted) | at most 0.5% | 0.07% | ss_cold | extracted cell |
-| Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 3.2% | ff_hot | model against extracted core |
-| Model peaking with the bond (the model's own) | at most 1.5 dB | 1.15 dB | ff_wcs_cold | model |
-| Power-down supply current, en low | at most 5 uA | 0.50 uA | ff_hot | extracted core |
-| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 791 ns | ff_wcs_cold | extracted core |
-| Decoder bench, failures and unknown outputs | 0 | 0 in 263169 cases | RTL and mapped gates | RTL and Yosys gates (Icarus), at 9ef403c |
-| Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.334 ns and 0.1374 ns | routed decoder | stock OpenROAD flow, at 9ef403c |
-| Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow, at 9ef403c |
-
-The decoder rows are from `signoff sim signoff/postdiode_tia.toml logic` and `... flow` at commit
-9ef403c (2026-12-23), with loop_en in the decoder; the other rows are from the CI run above.
-
-Since that CI run the vbp filter holds the load's gate over the band (design review E1), the damping
-capacitor grew from 7.0 to 13.1 fF, and the offset loop's devices sit on `in` (about 15 fF of source)
-and `out` (the sense resistor) while it is off. A `signoff run signoff/postdiode_tia.toml` of that
-circuit (2026-12-23, working tree after commit 2af9471 with the vbp change merged, the loop in its first
-sizing; the later resizing changes no device that conducts with the loop off) met every locked row, with
-these worst figures where they moved: Zt 63.33 to 63.77 dBOhm, bandwidth 1.66 GHz (ss_hot sample 6) and
-1.67 GHz at the crossings, peaking 1.23 dB (ff_cold sample 19), 1.26 dB at the crossings and 1.27 dB over
-every code, input noise 272 nA (ff_hot sample 6), offset 2.17 mV, model peaking 1.32 dB, wake-up from en
-855 ns (ss_hot), power 2.14 mW. The loop's capacitance costs about 3.5% of bandwidth at ss_hot (1.69
-against 1.75 GHz with nominal devices), the larger damping capacitor most of the rest. A whole CI run
-of the present commit is still to be made.
+| Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 2.2% | ff_wcs_cold | model against extracted core |
+| Model peaking with the bond (the model's own) | at most 1.5 dB | 1.32 dB | ff_cold | model |
+| Power-down supply current, en low | at most 5 uA | 0.54 uA | ff_hot | extracted core |
+| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 855 ns | ss_hot | extracted core |
+| Decoder bench, failures and unknown outputs | 0 | 0 in 263169 cases | RTL and mapped gates | RTL and Yosys gates (Icarus) |
+| Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.334 ns and 0.1374 ns | routed decoder | stock OpenROAD flow |
+| Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow |
 
 The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
-most 1.3 dB, bandwidth at least 1.7 GHz, two gain codes to spare at each end) hold on the extracted core
-at every corner, crossing and sample; the gain code runs from 2 to 13. The stretch rows are missed:
-bandwidth 2 GHz in 62 of 100 samples (1.78 GHz at ss_hot), noise 200 nA in 93 of 100 (199 to 264 nA).
-On the circuit of that run the Abidi row is out of reach under the sweep's own conditions after three
-recorded attempts; after the vbp filter change the sweep reads 1.913 dB at tt, and the record no longer
-shows such a bound (doc/abidi_sweep.rst). It is the only row left in `signoff/pending`, with its best
-figure and its attempts; `make check` prints that list.
+most 1.3 dB, bandwidth at least 1.7 GHz) no longer all hold: the bandwidth reads 1.66 GHz at ss_hot
+sample 6, 10.8% above its row. Since the CI run of c548a60 (1.78 GHz) the vbp filter holds the load's
+gate over the band, the damping capacitor grew from 7.0 to 13.1 fF for the damping the load's diode
+action used to give, and the offset loop's source sits on `in` (about 15 fF) while off: the loop costs
+about 3.5% at ss_hot (1.69 against 1.75 GHz with nominal devices), the damping capacitor most of the
+rest. The stretch rows are missed: bandwidth 2 GHz (1.66 GHz at ss_hot) and noise 200 nA (208 to
+272 nA). The Abidi row reads 1.91 dB at tt; its three attempts were recorded before the vbp filter
+change, and the bound that made it out of reach holds for that circuit only (doc/abidi_sweep.rst). It is
+the only row in `signoff/pending`, with its best figure and its attempts; `make check` prints that list.
 
 ## Offset loop mode
 
@@ -119,28 +108,25 @@ pins tied high passes through the same hold. With `loop_en` low the loop is off 
 locked row, the trim and the specified benches run in that state. The loop is simulated from its
 schematic: it is not drawn yet. The Verilog-A model covers `loop_en` low only.
 
-The loop's rows are the project's own (signoff/postdiode_tia.toml). The figures below are from
-`signoff sim signoff/postdiode_tia.toml loop --corner C --samples 20` at each locked corner (20
-fixed-seed samples) and from nominal runs of the overload, loop_power and loop_null benches at each of
-their corners, all on the circuit of commit a1ebb3a (2026-12-23) with the extracted core; the null row's
-40 us run was made at ss_cold and ss_hot only (0.18 and 0.15 mV), the 25 us run before it read 0.14 to
-0.24 mV at the other corners. No whole CI run of this circuit has been made yet.
+The loop's rows are the project's own (signoff/postdiode_tia.toml). The figures below are from the
+same CI run of b8a67f2: the loop bench with 20 fixed-seed samples at each locked corner, the overload,
+loop_power and loop_null benches with nominal devices.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| DC range, Zt within 1 dB and mean within 3 mV | at least 250 uA | 500 uA, the top of the sweep, in every sample | every corner | schematic loop, extracted core |
-| Bandwidth, loop on, dark and 2 uA | at least 1.5 GHz | 1.65 GHz | ss_hot | schematic loop, extracted core |
-| Input noise, loop on, dark and 2 uA | at most 300 nA rms | 285 nA rms | ff_hot | schematic loop, extracted core |
-| Low-frequency corner of out - outb, 2 uA and 250 uA | at most 250 kHz | 93 kHz | ff_hot | schematic loop, extracted core |
-| Phase margin of the loop, 0 and 250 uA | at least 60 deg | 69.5 deg | ff_cold | schematic loop, extracted core |
-| Residual offset, loop on | at most 3 mV | 1.66 mV | ff_hot | schematic loop, extracted core |
-| Settling, 0 to 100 uA and back, within 3 mV | at most 20 us | 16.5 us | ss_cold | schematic loop, extracted core |
-| Wake-up, from en and from a 1 us supply ramp, within 3 mV | at most 20 us | 8.6 us | ss_hot | schematic loop, extracted core |
-| Source's peak during wake-up | at most 50 uA | 13.6 uA | ff_hot | schematic loop, extracted core |
+| DC range, Zt within 1 dB and mean within 3 mV | at least 250 uA | 500 uA, the top of the sweep, in every sample | every corner and sample | schematic loop, extracted core |
+| Bandwidth, loop on, dark and 2 uA | at least 1.5 GHz | 1.65 GHz | ss_hot sample 6 | schematic loop, extracted core |
+| Input noise, loop on, dark and 2 uA | at most 300 nA rms | 285 nA rms | ff_hot sample 6 | schematic loop, extracted core |
+| Low-frequency corner of out - outb, 2 uA and 250 uA | at most 250 kHz | 93 kHz | ff_hot sample 7 | schematic loop, extracted core |
+| Phase margin of the loop, 0 and 250 uA | at least 60 deg | 69.5 deg | ff_cold sample 9 | schematic loop, extracted core |
+| Residual offset, loop on | at most 3 mV | 1.66 mV | ff_hot sample 15 | schematic loop, extracted core |
+| Settling, 0 to 100 uA and back, within 3 mV | at most 20 us | 16.5 us | ss_cold sample 13 | schematic loop, extracted core |
+| Wake-up, from en and from a 1 us supply ramp, within 3 mV | at most 20 us | 8.6 us | ss_hot sample 1 | schematic loop, extracted core |
+| Source's peak during wake-up | at most 50 uA | 13.6 uA | ff_hot sample 8 | schematic loop, extracted core |
 | Power of the loop, dark | at most 0.2 mW | 0.03 mW | tt | schematic loop, extracted core |
 | Overload, PRBS7 at 250 uA average, 10 dB extinction: errors | 0 | 0 | every corner | schematic loop, extracted core |
 | Overload: eye at the CML pair | at least 50% | 89.1% | ff_hot | schematic loop, extracted core |
-| Loop null, untrimmed, 100 uA, 40 us run (the planted fault's row) | at most 3 mV | 0.18 mV | ss_cold | schematic loop, extracted core |
+| Loop null, untrimmed, 100 uA (the planted fault's row) | at most 3 mV | 0.22 mV | ff_hot | schematic loop, extracted core |
 
 ## Layout
 
