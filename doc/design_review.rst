@@ -382,8 +382,8 @@ each sample is trimmed once) and nominal devices on the overload, power and null
      - Overload from the operating point at the PRBS7 mean with one pattern of pre-roll; settling and
        wake-up as DC steps with a 100 ns maximum step in the loop bench's own session (one trim a
        sample); residual offset from the operating point.
-     - The ``loop`` and ``overload`` benches. The only whole CI run with the loop rows in place ran
-       twice over in one folder at once and is no measure of CI's time; a clean run is still to be made.
+     - The ``loop`` and ``overload`` benches. ``.ci/run`` in a fresh clone of b8a67f2, with every loop
+       row in place, took 21 minutes on 8 cores (SIGNOFF OPEN, only the Abidi row open).
    * - L4
      - At 250 uA average with 10 dB extinction (455 uA and 45 uA) the stage compresses: ``out`` would
        swing above its ceiling at ss_cold and leave the cascode about 0.12 V, and the loop removes only
