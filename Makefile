@@ -1,5 +1,14 @@
 # postdiode-tia: build, typical results, and sign-off
-PYTHON ?= python3
+
+# the pinned packages live in build/venv, and its bin/ comes first for every recipe, so that
+# python3 here and in the benches that signoff starts is the environment's
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# matplotlib's cache
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim power function stability startup sweep headroom model enable loop overload loop_power loop_null logic
 DECODER := build/circuit/trim_decoder.spice
@@ -9,15 +18,16 @@ MODEL := build/model/postdiode_tia.osdi
 
 all: typical
 
-# the pinned Python packages, installed once for each change of the list
-PACKAGES := build/packages.stamp
+# the environment, made anew for each change of the list; its copy of the list is the stamp
+PACKAGES := $(VENV)/requirements.txt
 
 packages: $(PACKAGES)
 
 $(PACKAGES): requirements.txt
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@mkdir -p $(dir $@)
-	@touch $@
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	cp requirements.txt $@
 
 decoder: $(DECODER)
 
@@ -39,7 +49,7 @@ layout-png: layout
 	$(PYTHON) scripts/layout_png.py
 
 # every bench once at the typical corner, nominal devices
-typical: $(DECODER) $(MODEL) layout
+typical: $(PACKAGES) $(DECODER) $(MODEL) layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/postdiode_tia.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -51,7 +61,7 @@ check: $(PACKAGES) test signoff
 test: $(PACKAGES) $(DECODER)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DECODER) $(MODEL) layout
+signoff: $(PACKAGES) $(DECODER) $(MODEL) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
 	@for config in $(CONFIGS); do \
@@ -71,15 +81,15 @@ tables: $(PACKAGES)
 	$(PYTHON) scripts/device_tables.py --kind pmos --length 0.2 --vds 0.35
 
 # input-device size sweep at tt, with its table (doc/abidi_sweep.rst)
-sweep: $(DECODER)
+sweep: $(PACKAGES) $(DECODER)
 	$(PYTHON) scripts/sweep_table.py
 
 # noise contributions by block at tt, 27 C and 85 C
-noise-table: $(DECODER)
+noise-table: $(PACKAGES) $(DECODER)
 	$(PYTHON) scripts/noise_table.py
 
 # long PRBS through the model with its noise, at tt and the worst corner (doc/sensitivity.rst)
-sensitivity: $(DECODER) $(MODEL) layout
+sensitivity: $(PACKAGES) $(DECODER) $(MODEL) layout
 	$(PYTHON) scripts/sensitivity.py
 
 clean:

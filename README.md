@@ -187,15 +187,28 @@ Required tools: `signoff`, the project's sign-off command (only a last line of `
 signed off; `SIGNOFF OPEN` means that every failure is on the pending list), ngspice 45 with
 libngspice, Yosys with `read_slang`, the IHP SG13G2 kit under `$PDK_ROOT` and the ORFS platform files
 under `$FLOW_HOME`, KLayout, Magic and netgen (for `signoff`'s DRC, LVS and extraction), and Python 3
-with pip. The model needs OpenVAF, the decoder's bench Icarus Verilog, and its flow OpenROAD with the
-ORFS scripts under `$FLOW_HOME`. `make` and `make check` first install the pinned Python packages of
-requirements.txt with `python3 -m pip`, once for each change of the list, and `.ci/run` installs the
-same list.
+with its venv module (Debian's python3-venv). The model needs OpenVAF, the decoder's bench Icarus
+Verilog, and its flow OpenROAD with the ORFS scripts under `$FLOW_HOME`.
+
+`make` and `make check` first make a virtual environment in build/venv with `python3 -m venv` and
+install the pinned packages of requirements.txt into it, again for each change of the list; nothing is
+installed outside build/. Every recipe runs with build/venv/bin first on PATH, so `python3` in the
+benches that `signoff` starts is the environment's. To run `signoff sim` or a script by hand, put it
+first too:
+
+```
+make packages
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/postdiode_tia.toml enable --corner tt --samples 0
+```
+
+`.ci/run` installs make, python3 and python3-venv with apt and runs `make check`.
 
 | Command | What it does |
 |---|---|
 | `make` | maps the trim decoder to kit cells and runs every bench once at tt, nominal devices |
 | `make check` | runs the tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
+| `make test` | the tests alone (pytest) |
+| `make packages` | build/venv with the packages of requirements.txt |
 | `make layout` | draws tia_stages and rf_array into build/gds (kit PCells through KLayout, gdstk) |
 | `make layout-png` | the pictures of both drawn cells in doc/ |
 | `make sweep` | the input-device size sweep at tt, with its table |
