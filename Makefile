@@ -8,6 +8,8 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # matplotlib's cache
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+# no bytecode beside the kit's PCell sources
+export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim power function stability startup sweep headroom model enable loop overload loop_power loop_null logic

@@ -434,13 +434,18 @@ ss_cold and ff_cold). E4, the model's white noise, is not in this table yet.
        ``test_midband_is_read_at_100_mhz``.
    * - E2
      - ``make`` on a machine with the EDA tools but a bare Python stopped at ``import gdstk``; the README
-       listed the packages and installed none.
+       listed the packages and installed none. With the list installed by pip, Debian's system Python
+       then refused the install (externally managed environment).
      - medium
-     - One pinned list, requirements.txt. The Makefile's ``packages`` target installs it with
-       ``python3 -m pip`` before the decoder, the layout, the tests and the sign-off, once for each
-       change of the list; .ci/run installs the same list.
-     - .ci/run in a fresh clone. A run from a bare Python with an empty HOME (``make``, then
-       ``make check``) is not recorded.
+     - One pinned list, requirements.txt, psutil among it for the kit's PCell library. The Makefile's
+       ``packages`` target makes build/venv with ``python3 -m venv`` and installs the list into it before
+       the decoder, the layout, the tests and the sign-off, again for each change of the list; every
+       recipe runs with build/venv/bin first on PATH, so the benches that signoff starts use it too.
+       .ci/run installs python3-venv with apt and no Python packages.
+     - A fresh clone with Debian's Python 3.13 first on PATH, an empty HOME and no other environment
+       than the kit's and the flow's folders: ``make decoder model layout``, ``make test``, and the
+       ``enable`` bench at tt with build/venv/bin first on PATH. ``make`` and ``make check`` in full
+       are not recorded.
    * - E3
      - doc/abidi_sweep.rst called a current ratio a power ratio: 0.5 dB as 10 log10 of the noise-current
        ratio is 1.122 in current and 1.259 in noise power.
