@@ -96,6 +96,9 @@ show whether the row is out of reach on the present circuit; it stays unmet at 1
 Attempts
 --------
 
+Each attempt also has its own design-failure note, Abidi sizing, attempt 1 to 3, with its circuit, its
+table where one was recorded, and why it was not kept.
+
 1. First-cut stage (load 48 um by 0.2 um, cascode 24 um): 2.04 dB. With the wider cascode that the
    ss corners needed: 2.18 dB. Kept at the time.
 
