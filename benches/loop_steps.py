@@ -63,7 +63,8 @@ def wake_from_supply(session, tester, supply):
     pins = ["vsupply", "vloop_en"] + tester.high_pins()
     for pin in pins:
         session.command(f"alter @{pin}[pwl] = {ramp}")
-    plot = session.run(f"tran {MAX_STEP:g} {RAMP + WAKE_RUN:g} 0 {MAX_STEP:g} uic")
+    # half the step: at 100 ns the release after the ramp stopped on 'timestep too small' at tt
+    plot = session.run(f"tran {MAX_STEP / 2:g} {RAMP + WAKE_RUN:g} 0 {MAX_STEP / 2:g} uic")
     time = np.real(plot.vector("time"))
     difference = np.real(plot.vector("out") - plot.vector("outb"))
     source = -np.real(plot.vector(f"v.xdut.{PROBE_SOURCE}#branch"))

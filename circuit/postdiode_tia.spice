@@ -5,7 +5,7 @@ XRF out in gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 vdd vss rf_array
 XREPLICA outr inr outb vss replica_rf
 XDAC in inr vbn tosig torep mag2 mag1 mag0 vss offset_dac
 XBIAS ibias en enb vbp vcas vbn vdd vss bias_mirror
-XLOOP out outb in inr lon lonb vbn vdd vss offset_loop
+XLOOP out outb in inr outr lon lonb vbn vdd vss offset_loop
 XDECODER gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en loop_en
 + gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb lon lonb vdd vss trim_decoder
 XWIRING in out inr outr vss core_wiring
