@@ -16,7 +16,7 @@ xreplica outr inr outb 0 replica_rf
 xwiring in out inr outr 0 core_wiring
 xdac in inr vbn tosig torep mag2 mag1 mag0 0 offset_dac
 xbias ibias en enb vbp vcas vbn vdd 0 bias_mirror
-xloop out outb in inr lon lonb vbn vdd 0 offset_loop
+xloop out outb in inr outr lon lonb vbn vdd 0 offset_loop
 xdecoder gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en loop_en
 + gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb lon lonb vdd 0 trim_decoder
 
