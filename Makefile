@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := trim power function stability startup sweep headroom model enable loop overload loop_power loop_null logic
+BENCHES := trim power function stability startup sweep headroom model enable loop loop_stability overload loop_power loop_null logic
 DECODER := build/circuit/trim_decoder.spice
 MODEL := build/model/postdiode_tia.osdi
 

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""Offset loop on a trimmed die: residual offset, DC range, bandwidth, noise, low corner, phase margin,
-settling and wake-up (the steps in loop_steps.py), in one session to trim once."""
+"""Offset loop on a trimmed die: residual offset, DC range, bandwidth, noise, low corner, phase margins
+of the outer and the local loop, settling and wake-up (the steps in loop_steps.py), in one session to
+trim once."""
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
-from frontend import ROOT, Corner, input_noise, open_trimmed, report  # puts the project on the path
+from frontend import ROOT, Corner, input_noise, open_trimmed, report, subcircuit  # puts the project on the path
 import loop_steps  # noqa: E402
 from tia import measure  # noqa: E402
 
@@ -21,9 +23,20 @@ RANGE_REQUIRED = 250e-6
 ZT_DROP_DB = 1.0
 MEAN_LIMIT = 3e-3
 SMALL_AVERAGE = 2e-6
+# input noise with the loop on, reported beside the photodiode's own shot noise over the same band
+NOISE_CURRENTS = {"0ua": 0.0, "2ua": SMALL_AVERAGE, "20ua": 20e-6, "100ua": 100e-6, "250ua": 250e-6, "500ua": RANGE_TOP}
+CHARGE = 1.602176634e-19
+NOISE_BAND = 1.5e9 - 100e3
 
 PROBE_SOURCE = loop_steps.PROBE_SOURCE
 PROBE_CURRENT = "iloopprobe"
+# Tian's probe at the gate of the loop's follower, inside the block
+FOLLOWER = "XMV "
+LOCAL_SOURCE = "vlocalprobe"
+LOCAL_CURRENT = "ilocalprobe"
+LOCAL_NODE = "local_gate"
+OUTER_PROBE = ("in", f"v.xdut.{PROBE_SOURCE}", f"i.xdut.{PROBE_CURRENT}")
+LOCAL_PROBE = (f"xdut.xloop.{LOCAL_NODE}", f"v.xdut.xloop.{LOCAL_SOURCE}", f"i.xdut.xloop.{LOCAL_CURRENT}")
 
 
 def probed_top(folder):
@@ -37,6 +50,40 @@ def probed_top(folder):
     path = folder / "postdiode_tia_probed.spice"
     path.write_text(text.replace(instance, probe))
     return path
+
+
+def probed_follower(text):
+    """Netlist text with Tian's probe between the follower XMV's gate and its driver, in offset_loop.
+
+    The local loop (amplifier, follower, integrator capacitor) runs inside the block, and the probe
+    at `in` sees it only through the outer loop.
+    """
+    found = subcircuit(text, "offset_loop")
+    if found is None:
+        raise SystemExit("no offset_loop subcircuit in the cells file")
+    lines = found.group(0).splitlines()
+    hits = [index for index, line in enumerate(lines) if line.startswith(FOLLOWER)]
+    if len(hits) != 1:
+        raise SystemExit(f"offset_loop holds {len(hits)} lines starting '{FOLLOWER}', not one")
+    fields = lines[hits[0]].split()
+    gate = fields[2]
+    fields[2] = LOCAL_NODE
+    lines[hits[0]:hits[0] + 1] = [" ".join(fields),
+                                  f"{LOCAL_SOURCE.upper()} {LOCAL_NODE} {gate} dc 0 ac 0",
+                                  f"{LOCAL_CURRENT.upper()} 0 {LOCAL_NODE} dc 0 ac 0"]
+    return text[:found.start()] + "\n".join(lines) + text[found.end():]
+
+
+def probed_cells(corner):
+    """A copy of the run's cells file with the follower's probe."""
+    path = corner.folder / "cells_probed.spice"
+    path.write_text(probed_follower(Path(corner.netlist).read_text()))
+    return path
+
+
+def shot_noise(current):
+    """The photodiode's shot noise over the noise band, A rms."""
+    return (2 * CHARGE * current * NOISE_BAND) ** 0.5
 
 
 def nominal(corner):
@@ -71,6 +118,12 @@ def response(session, tester, photocurrent, low=1e3):
     return freq, zt, measure.midband(freq, zt)
 
 
+def midband_at(session, tester, current):
+    tester.set_photocurrent(current)
+    plot = session.run(f"ac dec 10 {measure.F_MID / 10:g} {measure.F_MID * 10:g}")
+    return measure.midband(np.real(plot.vector("frequency")), np.abs(plot.vector("out") - plot.vector("outb")))
+
+
 def midband_sweep(session, tester, step, known=None):
     """Midband Zt at each step of average photocurrent; `known` holds values already read, by nA."""
     currents = np.arange(0.0, RANGE_TOP + step / 2, step)
@@ -80,9 +133,7 @@ def midband_sweep(session, tester, step, known=None):
         if round(current * 1e9) in known:
             zts.append(known[round(current * 1e9)])
             continue
-        tester.set_photocurrent(current)
-        plot = session.run(f"ac dec 10 {measure.F_MID / 10:g} {measure.F_MID * 10:g}")
-        zts.append(measure.midband(np.real(plot.vector("frequency")), np.abs(plot.vector("out") - plot.vector("outb"))))
+        zts.append(midband_at(session, tester, current))
     return currents, np.array(zts)
 
 
@@ -97,14 +148,17 @@ def dc_range(mean_currents, means, zt_currents, zts):
     return reached
 
 
-def phase_margin(session, tester, photocurrent):
+def phase_margin(session, tester, photocurrent, probe=OUTER_PROBE):
+    """Margin by Tian's probe: `probe` names the node where the current goes in, the zero-volt
+    source and the current source."""
+    node, voltage, current = probe
     tester.set_photocurrent(photocurrent)
     session.command("alter @iph[acmag] = 0")
     runs = []
-    for source in (f"@v.xdut.{PROBE_SOURCE}[acmag]", f"@i.xdut.{PROBE_CURRENT}[acmag]"):
+    for source in (f"@{voltage}[acmag]", f"@{current}[acmag]"):
         session.command(f"alter {source} = 1")
         plot = session.run("ac dec 20 100 1e9")
-        runs.append((np.real(plot.vector("frequency")), plot.vector("in"), plot.vector(f"v.xdut.{PROBE_SOURCE}#branch")))
+        runs.append((np.real(plot.vector("frequency")), plot.vector(node), plot.vector(f"{voltage}#branch")))
         session.command(f"alter {source} = 0")
     session.command("alter @iph[acmag] = 1")
     (freq, v1, i1), (freq_current, v2, i2) = runs
@@ -116,7 +170,7 @@ def phase_margin(session, tester, photocurrent):
 def main():
     corner = Corner()
     clock = Clock()
-    session, tester, result, _ = open_trimmed(corner, top=probed_top(corner.folder))
+    session, tester, result, _ = open_trimmed(corner, cells=probed_cells(corner), top=probed_top(corner.folder))
     clock.lap("trim")
     plot_data = {}
 
@@ -146,7 +200,22 @@ def main():
 
     figures["pm_dark_deg"] = phase_margin(session, tester, 0.0)
     figures["pm_250ua_deg"] = phase_margin(session, tester, RANGE_REQUIRED)
+    figures["pm_local_dark_deg"] = phase_margin(session, tester, 0.0, LOCAL_PROBE)
+    figures["pm_local_500ua_deg"] = phase_margin(session, tester, RANGE_TOP, LOCAL_PROBE)
     clock.lap("phase margin")
+
+    # dark and 2 uA from the AC runs above; Zt from the sweep where it has the point
+    swept = {round(current * 1e9): zt for current, zt in zip(zt_currents, zts)}
+    noise = {"0ua": figures["noise_dark_na"], "2ua": figures["noise_2ua_na"]}
+    for name, current in NOISE_CURRENTS.items():
+        if name not in noise:
+            zmid = swept.get(round(current * 1e9)) or midband_at(session, tester, current)
+            tester.set_photocurrent(current)
+            noise[name] = input_noise(session, zmid) * 1e9
+        figures[f"noise_on_{name}_na"] = noise[name]
+        if current:
+            figures[f"shot_{name}_na"] = shot_noise(current) * 1e9
+    clock.lap("noise over the range")
     figures.update(loop_steps.steps(session, tester, corner.supply))
     clock.lap("steps")
     session.close()
@@ -165,6 +234,7 @@ def main():
     report("noise_loop_na", max(figures["noise_dark_na"], figures["noise_2ua_na"]))
     report("low_corner_khz", max(figures["low_corner_2ua_khz"], figures["low_corner_250ua_khz"]))
     report("pm_loop_deg", min(figures["pm_dark_deg"], figures["pm_250ua_deg"]))
+    report("pm_local_deg", min(figures["pm_local_dark_deg"], figures["pm_local_500ua_deg"]))
     print(f"gain_code = {result.gain_code}")
     print(f"offset_code = {result.offset_code}")
 

@@ -15,7 +15,8 @@ set num_threads=1
 alter iph dc = 100u
 alter @vloop_en[pwl] = [ 0 0 1u 0 1.00005u $&supply ]
 save v(out) v(outb)
-* DC quantities only, so 50 ns steps serve
+* DC quantities only, so 50 ns steps serve; they damp the local loop's MHz mode, which the ripple
+* row's 5 ns runs (benches/loop_stability.py) look for over the whole range
 tran 50n 40u 0 50n
 let stage = v(out) - v(outb)
 meas tran stage_mean avg stage from=39u to=40u

@@ -9,7 +9,8 @@ TOLERANCE = 3e-3
 STEP = 100e-6
 EDGE = 1e-9
 # The loop's time constant is microseconds, so 100 ns steps resolve it; the stage's own
-# nanosecond response is not what these rows judge.
+# nanosecond response is not what these rows judge. Such steps damp the local loop's MHz mode:
+# the ripple row's 5 ns runs (loop_stability.py) look for it over the whole range.
 MAX_STEP = 100e-9
 FIRST_STEP = 1e-6
 SEGMENT = 25e-6

@@ -337,6 +337,20 @@ each sample is trimmed once) and nominal devices on the overload, power and null
      - the row that the planted fault tests/faults/loop_sense_swapped.patch is aimed at
      - benches/loop_null.sp
      - row and fault in place
+   * - ``loop_local_phase_margin``
+     - ``loop.pm_local_deg`` at least 60 deg at 0 and 500 uA, by Tian's probe at the gate of the
+       follower XMV, inside the block
+     - ``loop``
+     - row in place
+   * - ``loop_ripple``
+     - ``loop_stability.ripple_mv`` at most 1 mV: out - outb over the last 2 us of 10 us after a
+       1 uA kick from the operating point at 0, 100, 250 and 500 uA, 5 ns maximum step
+     - benches/loop_stability.py, nominal devices
+     - row in place
+   * - ``loop_settling_top``
+     - ``loop_stability.settle_top_us`` at most 20 us, 400 to 500 uA and back, 5 ns maximum step
+     - benches/loop_stability.py, nominal devices
+     - row in place
 
 .. list-table::
    :header-rows: 1

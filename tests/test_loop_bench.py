@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_bench  # noqa: E402
+import loop_stability  # noqa: E402
 import overload_bench  # noqa: E402
 
 MEAN_CURRENTS = np.arange(0.0, 500e-6 + 5e-6, 10e-6)
@@ -52,3 +53,53 @@ def test_probed_top_puts_the_probe_between_the_source_and_in(tmp_path):
     assert "XLOOP out outb loop_source inr " in text
     assert "VLOOPPROBE in loop_source dc 0 ac 0" in text
     assert "ILOOPPROBE 0 in dc 0 ac 0" in text
+
+
+LOOP_CELL = """.subckt other a b
+XMV a b c c sg13_lv_pmos w=1u l=1u
+.ends other
+.subckt offset_loop out outb in inr lon lonb vbn vdd vss
+XM2 g o1 vdd vdd sg13_lv_pmos w=8u l=2u
+XMV e g s s sg13_lv_pmos w=48u l=0.5u ng=8
+XMVB e g s s sg13_lv_pmos w=1u l=0.5u
+.ends offset_loop
+"""
+
+
+def test_follower_probe_breaks_the_gate_inside_offset_loop_only():
+    text = loop_bench.probed_follower(LOOP_CELL)
+    assert "XMV e local_gate s s sg13_lv_pmos w=48u l=0.5u ng=8" in text
+    assert "VLOCALPROBE local_gate g dc 0 ac 0" in text
+    assert "ILOCALPROBE 0 local_gate dc 0 ac 0" in text
+    assert "XMV a b c c sg13_lv_pmos" in text
+    assert "XMVB e g s s" in text
+
+
+def test_follower_probe_needs_one_follower_line():
+    missing = LOOP_CELL.replace("XMV e g s s sg13_lv_pmos w=48u", "XMW e g s s sg13_lv_pmos w=48u")
+    repeated = LOOP_CELL.replace("XM2 g o1", "XMV g o1")
+    for text in (missing, repeated):
+        with pytest.raises(SystemExit):
+            loop_bench.probed_follower(text)
+
+
+def test_follower_probe_needs_the_offset_loop_subcircuit():
+    with pytest.raises(SystemExit):
+        loop_bench.probed_follower(LOOP_CELL.replace("offset_loop", "loop"))
+
+
+def test_shot_noise_of_100_ua_over_the_band():
+    assert loop_bench.shot_noise(100e-6) == pytest.approx(219.2e-9, rel=1e-3)
+
+
+def test_ripple_is_the_peak_to_peak_of_the_last_window():
+    time = np.arange(0.0, 11e-6, 5e-9)
+    # a kick that dies out, then a 3 MHz ring of 0.4 mV peak from 9 us on
+    value = 2e-3 * np.exp(-time / 1e-6) + np.where(time >= 9e-6, 0.4e-3 * np.sin(2 * np.pi * 3e6 * time), 0.0)
+    assert loop_stability.ripple(time, value) == pytest.approx(0.8e-3, rel=1e-2)
+
+
+def test_ripple_needs_a_run_longer_than_the_window():
+    time = np.linspace(0.0, 1e-6, 201)
+    with pytest.raises(ValueError):
+        loop_stability.ripple(time, np.zeros(time.size))
