@@ -346,7 +346,7 @@ each sample is trimmed once) and nominal devices on the overload, power and null
      - ``loop_stability.ripple_mv`` at most 1 mV: out - outb over the last 2 us of 10 us after a
        1 uA kick from the operating point at 0, 100, 250 and 500 uA, 5 ns maximum step
      - benches/loop_stability.py, nominal devices
-     - row in place
+     - row in place; the planted fault tests/faults/nulling_resistor_too_long.patch is aimed at it
    * - ``loop_settling_top``
      - ``loop_stability.settle_top_us`` at most 20 us, 400 to 500 uA and back, 5 ns maximum step
      - benches/loop_stability.py, nominal devices
