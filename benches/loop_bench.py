@@ -2,6 +2,7 @@
 """Offset loop on a trimmed die: residual offset, DC range, bandwidth, noise, low corner, phase margins
 of the outer and the local loop, settling and wake-up (the steps in loop_steps.py), in one session to
 trim once."""
+import os
 import sys
 import time
 from pathlib import Path
@@ -205,9 +206,11 @@ def main():
     clock.lap("phase margin")
 
     # dark and 2 uA from the AC runs above; Zt from the sweep where it has the point
+    # The rest, a reported figure, on nominal devices and the first sample only: 10 s a run.
     swept = {round(current * 1e9): zt for current, zt in zip(zt_currents, zts)}
     noise = {"0ua": figures["noise_dark_na"], "2ua": figures["noise_2ua_na"]}
-    for name, current in NOISE_CURRENTS.items():
+    ranged = nominal(corner) or os.environ.get("SIGNOFF_SEED") == "1"
+    for name, current in NOISE_CURRENTS.items() if ranged else ():
         if name not in noise:
             zmid = swept.get(round(current * 1e9)) or midband_at(session, tester, current)
             tester.set_photocurrent(current)

@@ -12,6 +12,8 @@ EDGE = 1e-9
 # nanosecond response is not what these rows judge. Such steps damp the local loop's MHz mode:
 # the ripple row's 5 ns runs (loop_stability.py) look for it over the whole range.
 MAX_STEP = 100e-9
+# the wake-ups: the release's three steps have nanosecond edges
+WAKE_STEP = 50e-9
 FIRST_STEP = 1e-6
 SEGMENT = 25e-6
 RAMP = 1e-6
@@ -20,8 +22,8 @@ ENABLE_EDGE = 50e-12
 QUIET = 1e-6
 
 
-def transient(session, stop):
-    plot = session.run(f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}")
+def transient(session, stop, step=MAX_STEP):
+    plot = session.run(f"tran {step:g} {stop:g} 0 {step:g}")
     time = np.real(plot.vector("time"))
     difference = np.real(plot.vector("out") - plot.vector("outb"))
     source = -np.real(plot.vector(f"v.xdut.{PROBE_SOURCE}#branch"))
@@ -52,7 +54,9 @@ def settling(session):
 def wake_from_enable(session, tester, supply):
     tester.set_enable(False)
     session.command(f"alter @ven[pwl] = {pwl([(0, 0), (FIRST_STEP, 0), (FIRST_STEP + ENABLE_EDGE, supply)])}")
-    time, difference, source = transient(session, FIRST_STEP + WAKE_RUN)
+    # half the step, as for the supply ramp: at 100 ns the release stopped on 'timestep too small'
+    # in 1 of 100 samples
+    time, difference, source = transient(session, FIRST_STEP + WAKE_RUN, WAKE_STEP)
     tester.set_enable(True)
     return (segment_settling(time, difference, FIRST_STEP, time[-1]),
             float(np.max(source[time >= FIRST_STEP])))
@@ -64,8 +68,8 @@ def wake_from_supply(session, tester, supply):
     pins = ["vsupply", "vloop_en"] + tester.high_pins()
     for pin in pins:
         session.command(f"alter @{pin}[pwl] = {ramp}")
-    # half the step: at 100 ns the release after the ramp stopped on 'timestep too small' at tt
-    plot = session.run(f"tran {MAX_STEP / 2:g} {RAMP + WAKE_RUN:g} 0 {MAX_STEP / 2:g} uic")
+    # at 100 ns the release after the ramp stopped on 'timestep too small' at tt
+    plot = session.run(f"tran {WAKE_STEP:g} {RAMP + WAKE_RUN:g} 0 {WAKE_STEP:g} uic")
     time = np.real(plot.vector("time"))
     difference = np.real(plot.vector("out") - plot.vector("outb"))
     source = -np.real(plot.vector(f"v.xdut.{PROBE_SOURCE}#branch"))

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
 concrete cases by hand (headroom, range, stability and start-up at the worst corner, and the trim's
 sequences). A second review added case C1, and the first full run, the crossings and a review of the
 revised plan added D1 to D16. A review of the revised design added V1, a review of the offset loop's
-plan L1 to L5, and a review of the drawn core, the model and the datasheet E1 to E4 (E1 to E3 below).
+plan L1 to L5, a review of the drawn core, the model and the datasheet E1 to E4 (E1 to E3 below),
+and a review of the offset loop as landed O1 to O7.
 Each finding below names the test or run that covers it in this project. Where the run exists but the
 row is still unmet, the row stands in ``signoff/pending``; where the row is not built yet, it says so.
 
@@ -367,12 +368,14 @@ each sample is trimmed once) and nominal devices on the overload, power and null
        about 88 uA and ``out`` falls 135 mV. A lag of the other sign winds the integrator into its rail,
        and a supply ramp with ``en`` and ``loop_en`` tied high never asserts a hold.
      - high
-     - The hold above: while lon is low the integrator's node follows the sense node and the gates of
-       the mirror and the source sit at vdd. The timer's sink runs from vbn, so a supply ramp passes
-       through the same hold. The integrator's output is the V-to-I node ``s``, which spans only the
-       source's range (0 V, source off, to about 0.55 V at full scale), so it cannot wind past either
-       end; a 1.2 pF Miller capacitor keeps the local loop out of a relaxation cycle after a large step
-       (doc/failures/loop_relaxation_cycle.rst).
+     - The hold: while lon is low, and about 2.3 us after the bias is up (an RC timer whose sink runs
+       from vbn, so a supply ramp passes through the same hold), the integrator's node x follows the
+       sense node, the follower is a diode at its standing current and the source's gate filter sits
+       at vdd. The release runs in three steps 250 ns apart (reset, then amplifier and follower, then
+       the source's filter), so the amplifier never runs open loop against the reset
+       (doc/failures/loop_release_sequence.rst). The integrator's node ``s`` is the follower's source,
+       held between vdd and 0.3 V below it, and the source's range ends where the follower's drain
+       meets the mirror, so it cannot wind past either end.
      - ``loop`` bench: rows ``loop_wake_up`` and ``loop_source_peak`` (at most 50 uA, a tenth of full
        scale), and ``loop_offset``; the ``loop_null`` deck wakes the untrimmed loop at 100 uA.
        doc/failures/loop_wake_up_from_supply.rst.
@@ -381,14 +384,15 @@ each sample is trimmed once) and nominal devices on the overload, power and null
        at most 600 Ohm at 250 uA, gm times Rs is about 0.05 at 2 uA, and the source's Gm spreads 13:1
        against the 8:1 that a 31 to 250 kHz corner allows.
      - high
-     - Current-mode source: a PMOS mirror, 1 to 8, whose input device is the common-source stage of a
-       local loop that forces the integrator's voltage across 8.6 kOhm of rsil and rppd, so the corner
-       follows resistors and a capacitor, with the two resistors' temperature coefficients cancelling.
-       The output device carries 450 uA with 0.38 V across it at ss_cold and puts about 15 fF on ``in``.
-       A 4 uA standing current into ``inr`` lets the loop correct an offset of either sign.
+     - Current-mode source: a PMOS mirror, 1 to 8, fed through a 1:1 NMOS mirror by a PMOS follower
+       that the integrator's own loop drives and that 3.3 kOhm of rsil and rppd degenerates to vdd, so
+       the corner follows resistors and a capacitor. The follower keeps a standing 16.8 uA, taken off
+       before the mirror, so the local loop's gain stays within 0.6 to 0.9 over the range (O1 below).
+       The output device carries 500 uA with 0.35 V across it at ss_cold and puts about 15 fF on
+       ``in``. A 4 uA standing current into ``inr`` lets the loop correct an offset of either sign.
      - ``loop`` bench, rows ``loop_low_corner``, ``loop_bandwidth``, ``loop_dc_range``,
-       ``loop_settling`` and ``loop_phase_margin``. doc/failures/loop_source_follower_headroom.rst and
-       loop_phase_margin_in_the_dark.rst.
+       ``loop_settling`` and ``loop_phase_margin``. doc/failures/loop_source_follower_headroom.rst,
+       loop_phase_margin_in_the_dark.rst and loop_local_oscillation.rst.
    * - L3
      - A PRBS run that starts at the first bit, or a 40 us settling run at 1 ps steps, takes hours a
        corner and breaks CI's time.
@@ -468,3 +472,84 @@ ss_cold and ff_cold). E4, the model's white noise, is not in this table yet.
        for the run before the vbp filter change only, where the figures carry it.
      - doc/abidi_sweep.rst, section Where the minimum lies; ``sweep`` and ``noise_contributions`` benches
        at tt, commit 9ef403c.
+
+Offset loop as landed
+---------------------
+
+The loop as first landed was run outside the project's benches (extracted core, nominal devices,
+trimmed codes, kicked transients from the operating point at 5 ns steps, .noise against average
+photocurrent). Its V-to-I was then redesigned (circuit/offset_loop.spice); the figures below are those
+of the redesigned loop. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - O1
+     - The loop left its operating point from about 100 uA: a 3.4 MHz oscillation of the local loop
+       (amplifier, the mirror's input device XMP1, the V-to-I resistor, the integrator capacitor) grew
+       into a limit cycle, ``out - outb`` 25 mV peak to peak at tt and 100 uA, up to -98 to +33 mV at
+       250 to 500 uA. That loop's gain ran through XMP1, whose current spans the range, 100:1.
+     - critical
+     - The V-to-I is a PMOS follower in the integrator's own loop, degenerated by 3.3 kOhm to vdd and
+       kept at a standing 16.8 uA that an NMOS sink takes off before a 1:1 NMOS mirror feeds the
+       source's diode; the mirror is outside the local loop, whose gain now spans 0.6 to 0.9. A 21 kOhm
+       resistor in series with the Miller capacitor moves its right-half-plane zero out of the local
+       loop's crossover (14 deg at 500 uA without it). doc/failures/loop_local_oscillation.rst.
+     - ``loop_stability`` bench: rows ``loop_ripple`` (at most 1 mV after a 1 uA kick at 0, 100, 250
+       and 500 uA) and ``loop_settling_top`` (400 to 500 uA and back), 5 ns steps, the five locked
+       corners; ``loop`` bench: row ``loop_local_phase_margin`` (Tian's probe at the follower's gate,
+       0 and 500 uA, 20 samples at the five corners). The planted fault
+       tests/faults/nulling_resistor_too_long.patch makes ``loop_ripple`` fail at every corner.
+   * - O2
+     - The benches could not see a megahertz mode: 50 to 100 ns steps damp it, .op and AC solve the
+       unstable equilibrium, and the phase-margin row broke only the outer loop at ``in``.
+     - critical
+     - Stability judged by kicked transients with at most 5 ns a step (a twentieth of the period at
+       10 MHz; the local loop crosses over at 1 to 4.5 MHz) and by a probe inside the block. The
+       benches with 50 to 100 ns steps say in a comment why they cannot miss the mode. The ripple
+       transients run nominal devices (one minute a corner); the samples' stability is judged by the
+       local margin. Slips measured for the fault: the Miller capacitor at a quarter, or its resistor
+       left out, leave the loop stable at every corner with 35 to 71 deg of local margin, so only the
+       local-margin row would see them; the resistor ten times long makes the loop ring everywhere.
+     - Rows of O1; tests/test_loop_bench.py (probe insertion, the ripple figure).
+   * - O3
+     - The source adds about one diode's shot noise at high average current (output device near weak
+       inversion), so the input noise with the loop on rises with the average photocurrent.
+     - medium
+     - None for a row: the signal grows with the average current. The loop bench prints the input
+       noise with the loop on at 0, 2, 20, 100, 250 and 500 uA beside the photodiode's shot noise over
+       the same band, and the datasheet gives the table.
+     - ``loop`` bench, ``noise_on_*_na`` and ``shot_*_na`` at every corner and sample; datasheet,
+       section Offset loop mode.
+   * - O4
+     - The lock named the Abidi row's attempts as sentences, and signoff reads out_of_reach as the
+       paths of three records, so the row failed as unreadable.
+     - low
+     - doc/failures/abidi_sizing_attempt_1.rst to _3.rst, each the circuit tried, its sweep and why it
+       was not kept; the lock copied unchanged into signoff/.
+     - ``signoff run signoff/postdiode_tia.toml``: the row reads as unmet and out of reach; it stays in
+       ``signoff/pending``.
+   * - O5
+     - With Debian's system Python first on PATH and an empty HOME, .ci/run stopped at ``pip install``
+       (externally managed environment).
+     - medium
+     - The pinned list goes into build/venv (E2 above); every recipe runs with build/venv/bin first on
+       PATH.
+     - As E2.
+   * - O6
+     - The deterministic jitter of the PRBS7 eye grew to 9.0 to 22.0 ps with the lost bandwidth.
+     - low
+     - Not done here: the jitter row comes with the datasheet's standard figures.
+     - ``function`` bench at every corner, with those figures; no row yet.
+   * - O7
+     - The headroom deck's 1.0 V point converges only through ngspice's transient fallback at ss_cold
+       in 8 of 20 samples.
+     - low
+     - Not done here: the note beside the figure comes with the datasheet's standard figures.
+     - The ``headroom`` deck's log.
