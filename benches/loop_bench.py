@@ -158,7 +158,8 @@ def phase_margin(session, tester, photocurrent, probe=OUTER_PROBE):
     runs = []
     for source in (f"@{voltage}[acmag]", f"@{current}[acmag]"):
         session.command(f"alter {source} = 1")
-        plot = session.run("ac dec 20 100 1e9")
+        # from 1 kHz: both loops have a gain of 40 or more there
+        plot = session.run("ac dec 10 1e3 1e9")
         runs.append((np.real(plot.vector("frequency")), plot.vector(node), plot.vector(f"{voltage}#branch")))
         session.command(f"alter {source} = 0")
     session.command("alter @iph[acmag] = 1")

@@ -21,6 +21,7 @@ RINGING = loop_steps.TOLERANCE
 KICK = 1e-6
 KICK_TIME = 1e-6
 AFTER_KICK = 10e-6
+SHORT_LOOK = 2e-6
 WINDOW = 2e-6
 TOP_LOW = 400e-6
 TOP_HIGH = 500e-6
@@ -45,10 +46,10 @@ def transient(session, source, stop):
     return np.real(plot.vector("time")), np.real(plot.vector("out") - plot.vector("outb"))
 
 
-def kicked(session, current):
+def kicked(session, current, after=AFTER_KICK):
     """From the operating point at `current`, 1 uA more at KICK_TIME."""
     edge = KICK_TIME + loop_steps.EDGE
-    stop = KICK_TIME + AFTER_KICK
+    stop = KICK_TIME + after
     return transient(session, [(0, current), (KICK_TIME, current), (edge, current + KICK), (stop, current + KICK)], stop)
 
 
@@ -70,6 +71,20 @@ def main():
     clock.lap("trim")
     session.alter(f"vloop_en dc={corner.supply!r}")
     session.command("save out outb")
+
+    # a short look at the top first: a ringing loop shows within 2 us of the kick, and its full run
+    # takes minutes at the steps that the ringing forces
+    name, current = next(iter(CURRENTS.items()))
+    tester.set_photocurrent(current)
+    look = ripple(*kicked(session, current, SHORT_LOOK), window=SHORT_LOOK / 2)
+    clock.lap(f"short look at {name}")
+    if look > RINGING:
+        report(f"ripple_{name}_mv", look * 1e3)
+        report("ripple_mv", look * 1e3)
+        print(f"rings by {look * 1e3:.3g} mV within {SHORT_LOOK * 1e6:g} us of the kick: the full runs "
+              "and the top step were not run")
+        session.close()
+        return
 
     ripples = {}
     for name, current in CURRENTS.items():
