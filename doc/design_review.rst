@@ -553,3 +553,78 @@ of the redesigned loop. No requirement was eased.
      - low
      - Not done here: the note beside the figure comes with the datasheet's standard figures.
      - The ``headroom`` deck's log.
+
+Review of the redesigned loop
+-----------------------------
+
+One reviewer with no part in the redesign read circuit/offset_loop.spice, its notes and benches, and
+ran the whole circuit with the loop on outside the project's benches (extracted core, nominal devices,
+trimmed codes, gear, 5 to 10 ns steps; no mismatch samples). Both loops held at both ends of the range
+(local margin 72 to 92 deg, outer 70 to 87 deg at 0, 500 and 600 uA at ff_cold and ss_hot), ``loop_en``
+falling at 500 uA turned the source off within 20 ns with no kick into ``in``, and the new ``outr``
+port moved the replica loop's margin at ff_cold from 58.5 to 57.4 deg. N1 to N5 are open: each stands
+in ``signoff/pending`` with no row yet. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N1
+     - A step of light from dark to 1.2 mA at tt, or 1.5 and 2 mA at ss_hot, leaves the source off for
+       good: ``in`` falls below ground, the offset DAC's steering switches couple ``in`` to ``inr`` and
+       ``outb`` rises, and ``out - outb`` turns negative (-45 to -118 mV), which the loop reads as too
+       much source current. It recovers once the light falls back into range (23.9 us from 2 mA to
+       400 uA at ss_hot).
+     - high for the mode
+     - Open. A detector of the stage's overload that drives the source full on, and steering switches
+       that stay off with ``in`` below ground.
+     - None yet: steps to 1.5 and 2 mA and a slow ramp at every corner, source at its maximum and
+       ``out - outb`` positive.
+   * - N2
+     - Supply ripple reaches ``in`` through the follower's resistor to vdd: about 8 / Rv, 2.4 uA per mV,
+       between the outer loop's crossover and the gate filter. Referred to the input, 1.3 to 4.3 uA/mV at
+       100 to 300 kHz with the loop on, against 0.006 to 0.02 with it off (tt, ss_cold, ff_cold).
+     - high for the mode
+     - Open. The V-to-I's current must not depend on vdd at a fixed ``s``, as the earlier design's
+       common-source input device to vss did not.
+     - None yet: the supply rejection of the datasheet's standard figures, with the loop on as well.
+   * - N3
+     - A 100 us supply ramp with the pins tied high releases the loop at 0.45 to 0.65 V of supply;
+       the source then peaks at 191 uA at ss_cold and ``out - outb`` reaches -269 mV.
+     - medium
+     - Open. Release on a supply-good condition as well as on the bias.
+     - None yet: wake-up with 10 and 100 us ramps under the source-peak row.
+   * - N4
+     - In overload the integrator's ``x`` winds past the sense node while ``s`` is clamped; from 1 mA to
+       dark the loop takes 26.8 us to come within 3 mV at ss_hot, and 0 to 500 uA 23.5 us.
+     - medium
+     - Open. An anti-windup clamp on ``x`` while ``g`` is at a rail, and a faster integrator for large
+       errors.
+     - None yet: overload recovery and 0 to 500 uA steps at every corner.
+   * - N5
+     - After 2 us at 0 V of supply the hold lasts 0.56 us at ss_cold, under the plan's 1 us, because the
+       timer node is pushed below ground and loses its charge; a dip from 1.32 V to 0.6 V for 2 us at
+       ff_cold gives no hold (source at 512 uA, recovery in about 5 us), outside the specified supply.
+     - low to medium
+     - Open. Reset the timer from a supply-low detector, or clamp it to vdd.
+     - None yet: supply cycles and dips under the source-peak row.
+   * - N6
+     - The standing 4 uA into ``inr`` makes the source carry about 4 uA in the dark: at ff_hot the loop
+       adds 59.5 nA (dark) and 74.6 nA (2 uA) to the input noise, against the plan's 60 nA.
+     - low
+     - None: the ``loop_noise`` row holds with its samples (281.6 nA worst, ff_cold sample 13, in the CI
+       run of bc27967); a smaller standing current would narrow the range of negative offsets.
+     - ``loop`` bench, row ``loop_noise``.
+   * - N7
+     - Headroom at 500 uA, nominal devices: at ss_hot the follower keeps 0.190 V against a saturation
+       voltage of 0.196 V and the amplifier's sink XL2 is in triode; at ss_cold the mirror's switch
+       drops 97 mV. The range ends near 590 uA at ss_hot and 650 uA at ss_cold.
+     - low
+     - None: every row at 500 uA holds in every sample (local margin, DC range).
+     - ``loop`` bench, rows ``loop_local_phase_margin`` and ``loop_dc_range``; ``loop_stability`` at
+       500 uA.
