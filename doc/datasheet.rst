@@ -17,12 +17,14 @@ binary current DAC on either input trims the offset, a 4-bit code trims the gain
 decoder of kit cells gates every bias with `en`. Each die is trimmed once at 27 C and 1.2 V by the
 test floor's script (tia/trim.py) and then holds its codes over supply and temperature.
 
-Figures below come from one CI run (``.ci/run`` in a fresh clone of commit b8a67f2, 2026-12-23), whose
-``signoff run signoff/postdiode_tia.toml`` made every row, unless a row names another run. "Extracted"
+The results table and the offset loop's section come from the ``signoff run signoff/postdiode_tia.toml``
+that ``.ci/run`` made in a fresh clone of commit bc27967 (2026-12-23), unless a row names another run;
+the noise contributions, sensitivity and model tables from the CI run of b8a67f2, before the loop was
+redesigned (the input noise with the loop off moved by 0.4 nA between the two). "Extracted"
 means tia_stages and rf_array simulated from their drawn and extracted layouts (capacitance), the
 other blocks as schematics with junction areas, and the metal between blocks as estimated wire loads.
 Rows with samples ran 20 fixed-seed mismatch samples at each corner they name. The plots are made
-by scripts/datasheet_plots.py (``make plots``) from that run's folders; CI makes them again from its own
+by scripts/datasheet_plots.py (``make plots``) from the run of bc27967; CI makes them again from its own
 run.
 
 Pins
@@ -132,27 +134,27 @@ Results
      - ``trim``, extracted
    * - Bandwidth with the bond
      - at least 1.5 GHz
-     - 1.66 GHz
+     - 1.675 GHz
      - ss_hot sample 6
      - ``trim``, extracted
    * - Bandwidth, crossings
      - at least 1.5 GHz
-     - 1.67 GHz
+     - 1.68 GHz
      - ss_bcs_hot sample 6
      - ``trim``, extracted
    * - Peaking with the bond
      - at most 1.5 dB
-     - 1.22 dB
+     - 1.23 dB
      - ff_cold sample 19
      - ``trim``, extracted
    * - Peaking, crossings and every gain code
      - at most 1.5 dB
-     - 1.26 dB, 1.26 dB
+     - 1.25 dB, 1.26 dB
      - ff_wcs_cold sample 19
      - ``trim``, ``peaking_codes``, extracted
    * - Input noise, 100 kHz to 1.5 GHz
      - at most 300 nA rms
-     - 271.5 nA rms
+     - 271.9 nA rms
      - ff_hot sample 6
      - ``trim``, extracted
    * - Offset after trim
@@ -162,7 +164,7 @@ Results
      - ``trim``, extracted
    * - Offset untrimmed (reported)
      - none
-     - 8.63 mV
+     - 8.62 mV
      - largest of 100 samples
      - ``trim``, extracted
    * - Trim converges
@@ -172,8 +174,8 @@ Results
      - ``trim``, extracted
    * - Zt change from 1.2 to 1.08 V, one die
      - at most 0.3 dB
-     - 0.24 dB
-     - ss_cold sample 17
+     - 0.23 dB
+     - ss_hot sample 17
      - ``trim``, extracted
    * - Tester load on the trim reading
      - at most 0.3 mV
@@ -182,12 +184,12 @@ Results
      - ``trim``, extracted
    * - Power at tt, CML pair excluded
      - at most 7 mW
-     - 2.14 mW
+     - 2.16 mW
      - tt
      - ``power``, extracted
    * - Eye opening, 2.5 Gb/s PRBS7
      - at least 70%
-     - 97.8% (93.1% at ss_bcs_hot)
+     - 99.0% at tt
      - tt
      - ``function``, extracted
    * - Bit errors
@@ -197,42 +199,42 @@ Results
      - ``function``, extracted
    * - Phase margin, signal and replica loops
      - at least 45 deg
-     - 55.7 deg, 57.6 deg
+     - 55.7 deg, 56.6 deg
      - ff_cold, ff_cold
      - ``stability``, extracted
    * - Start-up after a 1 us supply ramp
      - at most 1000 ns
-     - 393 ns
+     - 432 ns
      - ss_cold
      - ``startup``, extracted
    * - M1's drain over its saturation voltage, 1.0 to 1.32 V
      - at least 30 mV
-     - 44.8 mV
-     - ff_cold sample 3
+     - 44.5 mV
+     - ff_cold sample 6
      - ``headroom``, extracted
    * - Power-down supply current, en low
      - at most 5 uA
-     - 0.54 uA
+     - 0.94 uA
      - ff_hot
      - ``enable``, extracted
    * - Wake-up from en rising, both outputs within 2 mV
      - at most 1000 ns
-     - 855 ns
-     - ss_hot
+     - 859 ns
+     - ff_wcs_cold
      - ``enable``, extracted
    * - Model bandwidth against the transistors
      - within 10%
-     - 2.2%
+     - 2.1%
      - ff_wcs_cold
      - ``model``, model against extracted
    * - Model peaking with the bond
      - at most 1.5 dB
-     - 1.32 dB
+     - 1.29 dB
      - ff_cold
      - ``model``, model
    * - Abidi sizing penalty
      - at most 0.5 dB
-     - 1.91 dB, unmet
+     - 1.91 dB, unmet, out of reach
      - tt
      - ``sweep``, scaled schematic of the stage with extracted wiring
    * - Decoder bench: failures, unknown outputs
@@ -255,11 +257,16 @@ The decoder rows are from ``signoff sim signoff/postdiode_tia.toml logic`` and `
 9ef403c (2026-12-23), with loop_en in the decoder: the logic bench runs every code with loop_en both ways,
 and loop_en at 0, 1, x and z with en low.
 
-The stretch rows are missed: bandwidth 2 GHz (1.66 GHz at ss_hot) and noise 200 nA (208 to 272 nA).
+The stretch rows are missed: bandwidth 2 GHz (1.675 GHz at ss_hot) and noise 200 nA (208 to 272 nA).
 The bandwidth fell from 1.78 GHz in the run of c548a60: the damping capacitor grew from 7.0 to 13.1 fF
 once vbp was held over the band, and the offset loop's source puts about 15 fF on `in` while off
 (about 3.5% at ss_hot). The Abidi row's three attempts were recorded before the vbp filter change; the
-sweep now reads 1.91 dB at tt, and the record no longer shows a bound (doc/abidi_sweep.rst). The row stays printed as unmet in ``signoff/pending``.
+sweep now reads 1.91 dB at tt, and the record no longer shows a bound (doc/abidi_sweep.rst). The row
+stays printed as unmet and out of reach in ``signoff/pending``, with its three records
+(doc/failures/abidi_sizing_attempt_1.rst to _3.rst). The redesigned offset loop moved its sense low-pass
+off `out` (1.66 to 1.675 GHz at ss_hot), put a precharge switch on `outr` (the replica's margin at
+ff_cold from 57.6 to 56.6 deg) and raised the power-down current with its larger switches (0.54 to
+0.94 uA).
 
 .. image:: datasheet_transimpedance.png
    :alt: transimpedance against frequency at the five corners
@@ -410,41 +417,75 @@ Offset loop mode
 ----------------
 
 With `loop_en` and `en` high the offset loop feeds `in` with the average photocurrent, so that the stage
-keeps its dark operating point and `out - outb` is zero-mean at the CML pair. It senses `out` against
-`outb` through a 1.09 MOhm / 3 pF low-pass (rhigh and MIM), integrates the difference with the same
-network on the amplifier's other input, so that the integrator's zero cancels, and drives a 1:8 PMOS
-mirror whose input device is the common-source stage of a local loop across 8.6 kOhm of rsil and rppd.
-The source's gate sits behind a two-stage low-pass. A standing 4 uA into `inr` makes the loop bipolar
-around zero in the dark. While `lon` is low the integrator is reset to the sense node, the source's and
-mirror's gates sit at vdd, and an RC timer from the bias releases them about 2.3 us after the bias is
-up; the sense node is precharged from `out` while held. The loop draws about 0.03 mW at tt. With
-`loop_en` low it is off and held and every row above holds in that state; the model covers only that
-state. The loop is simulated from its schematic.
+keeps its dark operating point and `out - outb` is zero-mean at the CML pair. A two-stage amplifier
+integrates `outb - out` onto node `s` through 2.25 MOhm (rhigh, from `out` through a switch) and 3 pF
+(MIM); the same network from `outb` to its other input cancels the integrator's zero. A PMOS follower
+driven by the amplifier sits inside the integrator's own loop and forces `s` across 3.3 kOhm of rsil and
+rppd to vdd; an NMOS sink takes the follower's standing 16.8 uA off, and a 1:1 NMOS mirror feeds the
+diode of a 1:8 PMOS source into `in`, behind a two-stage gate filter. The source puts about 15 fF on
+`in` while off. A standing 4 uA into `inr` makes the loop bipolar around zero in the dark. While `lon` is
+low, and for about 2.3 us after the bias is up (an RC timer), the sense node is precharged from the
+replica's output, the integrator's summing node follows it, the follower is a diode at its standing
+current and the source's filter sits at vdd; the release then runs in three steps 250 ns apart. The loop
+draws about 0.03 mW at tt. With `loop_en` low it is off and held and every row above holds in that
+state; the model covers only that state. The loop is simulated from its schematic.
 
-================================================  ==============  ==================  ========
-Row (loop on)                                     Limit           Worst               Where
-================================================  ==============  ==================  ========
-DC range, Zt within 1 dB and mean within 3 mV     >= 250 uA       500 uA, every run   all
-Bandwidth, dark and 2 uA                          >= 1.5 GHz      1.65 GHz            ss_hot
-Input noise, dark and 2 uA                        <= 300 nA rms   285 nA rms          ff_hot
-Low-frequency corner, 2 uA and 250 uA             <= 250 kHz      93 kHz              ff_hot
-Phase margin of the loop, 0 and 250 uA            >= 60 deg       69.5 deg            ff_cold
-Residual offset                                   <= 3 mV         1.66 mV             ff_hot
-Settling, 0 to 100 uA and back, within 3 mV       <= 20 us        16.5 us             ss_cold
-Wake-up, en and 1 us supply ramp, within 3 mV     <= 20 us        8.6 us              ss_hot
-Source's peak during wake-up                      <= 50 uA        13.6 uA             ff_hot
-Loop power, dark                                  <= 0.2 mW       0.03 mW             tt
-Overload errors, PRBS7 250 uA avg, 10 dB ext.     0               0                   all
-Overload eye at the CML pair                      >= 50%          89.1%               ff_hot
-================================================  ==============  ==================  ========
+=============================================  =============  =================  ===========
+Row (loop on)                                  Limit          Worst              Where
+=============================================  =============  =================  ===========
+DC range, Zt within 1 dB and mean within 3 mV  >= 250 uA      500 uA, every run  all
+Bandwidth, dark and 2 uA                       >= 1.5 GHz     1.656 GHz          ss_hot s6
+Input noise, dark and 2 uA                     <= 300 nA rms  281.6 nA rms       ff_cold s13
+Low-frequency corner, 2 uA and 250 uA          <= 250 kHz     131 kHz            ff_cold s13
+Phase margin at `in`, 0 and 250 uA             >= 60 deg      67.6 deg           ff_cold s13
+Phase margin inside the block, 0 and 500 uA    >= 60 deg      70.0 deg           ff_hot s17
+Ripple after a 1 uA kick, 0 to 500 uA          <= 1 mV        0.14 mV            ff_hot
+Residual offset                                <= 3 mV        1.42 mV            ss_cold s7
+Settling, 0 to 100 uA and back, within 3 mV    <= 20 us       14.2 us            ss_cold s16
+Settling, 400 to 500 uA and back, 5 ns steps   <= 20 us       15.1 us            ss_cold
+Wake-up, en and 1 us supply ramp, within 3 mV  <= 20 us       11.8 us            ff_hot s4
+Source's peak during wake-up                   <= 50 uA       41.9 uA            ff_hot s13
+Loop power, dark                               <= 0.2 mW      0.03 mW            tt
+Overload errors, PRBS7 250 uA avg, 10 dB ext.  0              0                  all
+Overload eye at the CML pair                   >= 50%         89.1%              ff_hot
+=============================================  =============  =================  ===========
 
-From the CI run of b8a67f2 (2026-12-23): the loop bench ran 20 fixed-seed samples at each locked corner,
-the overload and power benches nominal devices. The loop adds 70 to 90 nA to the input
-noise at ff_hot, more than the plan's 60 nA: most is the source's own noise at its dark current
-(standing 4 uA plus the photocurrent). At overload the stage compresses at the slow corners (the ones
-reach 253 mV against 317 mV linear at ss_cold) and the time average of `out - outb` sits 10 to 30 mV
-below zero, since the mean of a compressed waveform is not its value at the mean current; the eye is
-judged at the output's mean.
+From the CI run of bc27967 ("s" for sample): the loop bench ran 20 fixed-seed samples at each locked corner, the
+loop_stability, overload, power and null benches nominal devices. Stability is judged at both ends of
+the range: kicked transients at 5 ns a step from the operating point at 0, 100, 250 and 500 uA, a step
+from 400 to 500 uA and back, and Tian's probe at the follower's gate (the loop inside the block) as well
+as at `in` (the offset loop). At overload the stage compresses at the slow corners and the time average
+of `out - outb` sits 10 to 30 mV below zero, since the mean of a compressed waveform is not its value
+at the mean current; the eye is judged at the output's mean.
+
+Input noise with the loop on, 100 kHz to 1.5 GHz over the midband Zt at that current (nA rms; loop
+bench of the same run; ``python3 scripts/loop_noise_table.py`` prints the table from a run's folders):
+
+=======================  ====  ====  =====  ======  ======  ======
+Run                      dark  2 uA  20 uA  100 uA  250 uA  500 uA
+=======================  ====  ====  =====  ======  ======  ======
+tt                       253   262   301    366     455     562
+ss_cold                  224   229   253    319     402     496
+ss_hot, sample 1         273   277   307    371     455     552
+ff_cold, sample 1        242   258   294    355     444     556
+ff_hot, sample 1         272   276   317    409     502     621
+photodiode's shot noise  0     31    98     219     347     490
+=======================  ====  ====  =====  ======  ======  ======
+
+The source adds about one shot noise of its own current: its output device runs near weak inversion.
+Taken over the loop-on dark figure, the noise the loop adds at 100 to 500 uA is 1.0 to 1.4 times the
+photodiode's own shot noise over the band (tt 1.0 at 500 uA, 1.2 at 100 uA; ff_hot sample 1 1.14 and
+1.39), and 1.2 to 1.7 times at 20 uA, where the standing 4 uA still counts; so at high average power
+the loop costs up to about 3 dB of signal-to-noise ratio against the photodiode's shot-noise limit. In
+the dark it adds about 60 nA at ff_hot (design review N6), most of it the source's noise at its
+standing current.
+
+Open faults of the loop, found by a review of this design and not covered by a row yet (design review
+N1 to N5, ``signoff/pending``): the source locks off when the light steps well past the range (1.2 mA
+at tt, 1.5 mA at ss_hot); supply ripple reaches `in` through the follower's resistor to vdd, 1.3 to
+4.3 uA/mV referred to the input at 100 to 300 kHz against 0.006 to 0.02 uA/mV with the loop off; a
+100 us supply ramp releases the loop at 0.45 to 0.65 V of supply; the integrator winds up in overload
+(26.8 us from 1 mA to dark at ss_hot); a short supply cycle shortens the hold to 0.56 us at ss_cold.
 
 .. image:: datasheet_loop_range.png
 

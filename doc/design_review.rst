@@ -398,10 +398,13 @@ each sample is trimmed once) and nominal devices on the overload, power and null
        corner and breaks CI's time.
      - high
      - Overload from the operating point at the PRBS7 mean with one pattern of pre-roll; settling and
-       wake-up as DC steps with a 100 ns maximum step in the loop bench's own session (one trim a
-       sample); residual offset from the operating point.
+       wake-up as DC steps with a 100 ns and a 50 ns maximum step in the loop bench's own session (one
+       trim a sample); residual offset from the operating point.
      - The ``loop`` and ``overload`` benches. ``.ci/run`` in a fresh clone of b8a67f2, with every loop
-       row in place, took 21 minutes on 8 cores (SIGNOFF OPEN, only the Abidi row open).
+       row in place, took 21 minutes on 8 cores (SIGNOFF OPEN, only the Abidi row open). With the
+       loop's stability rows (``loop_stability`` bench, the local margin, the faults against the loop)
+       the run of bc27967 took 33 minutes on 8 cores, over the 30-minute budget: open, in
+       ``signoff/pending``.
    * - L4
      - At 250 uA average with 10 dB extinction (455 uA and 45 uA) the stage compresses: ``out`` would
        swing above its ceiling at ss_cold and leave the cascode about 0.12 V, and the loop removes only
@@ -462,8 +465,11 @@ ss_cold and ff_cold). E4, the model's white noise, is not in this table yet.
        .ci/run installs python3-venv with apt and no Python packages.
      - A fresh clone with Debian's Python 3.13 first on PATH, an empty HOME and no other environment
        than the kit's and the flow's folders: ``make decoder model layout``, ``make test``, and the
-       ``enable`` bench at tt with build/venv/bin first on PATH. ``make`` and ``make check`` in full
-       are not recorded.
+       ``enable`` bench at tt with build/venv/bin first on PATH. Then ``.ci/run`` (``make check``) in a
+       fresh clone of bc27967 with /usr/bin first on PATH and an empty HOME: the environment was made by
+       Debian's Python 3.13, the tests passed and every analog row ran; the decoder's logic bench stopped
+       on warnings of Debian's older Icarus Verilog, which that PATH also put first (the installed one
+       is in /usr/local/bin). ``make`` (every bench at tt) in full is not recorded.
    * - E3
      - doc/abidi_sweep.rst called a current ratio a power ratio: 0.5 dB as 10 log10 of the noise-current
        ratio is 1.122 in current and 1.259 in noise power.
@@ -551,8 +557,10 @@ of the redesigned loop. No requirement was eased.
      - The headroom deck's 1.0 V point converges only through ngspice's transient fallback at ss_cold
        in 8 of 20 samples.
      - low
-     - Not done here: the note beside the figure comes with the datasheet's standard figures.
-     - The ``headroom`` deck's log.
+     - Not seen now: in the CI runs of 7485cbb and bc27967 every operating point of the deck, seven
+       supplies in each of the 100 runs, converged by dynamic gmin stepping, none through the transient
+       fallback. The note beside the figure comes with the datasheet's standard figures if it returns.
+     - The ``headroom`` deck's logs in those runs.
 
 Review of the redesigned loop
 -----------------------------

@@ -39,9 +39,12 @@ decides each bit against the mean of the output waveform, not against zero.
 
 ## Results
 
-The figures are from the `signoff run` of each configuration in signoff/ that `.ci/run` made in a fresh
-clone of commit b8a67f2 on 2026-12-23 (21 minutes on 8 cores; postdiode_tia SIGNOFF OPEN with only the
-Abidi row open, tia_stages and rf_array SIGNOFF PASS). doc/datasheet.rst has more detail. tia_stages and
+The figures are from the `signoff run` of signoff/postdiode_tia.toml that `.ci/run` made in a fresh
+clone of commit bc27967 on 2026-12-23, with Debian's Python 3.13 and /usr/bin first on PATH and an empty
+HOME (33 minutes on 8 cores). In that run the decoder's logic bench stopped on warnings of Debian's older
+Icarus Verilog, which that PATH put ahead of the installed one; the decoder rows are from the run of
+9ef403c, and tia_stages and rf_array (SIGNOFF PASS) from the CI run of 7485cbb, the same cells.
+doc/datasheet.rst has more detail. tia_stages and
 rf_array are drawn and run as their extracted netlists (capacitance); the other blocks, the offset loop
 among them, are schematics with junction areas, and `core_wiring` holds the estimated metal between
 blocks, which is why signoff calls each row "met on the schematic". Each die is trimmed at 27 C and
@@ -53,80 +56,100 @@ Every specified row ran with `loop_en` low.
 |---|---|---|---|---|
 | Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.33 to 63.77 dBOhm | both ends in the samples; 63.77 at ff_hot sample 20 | extracted core |
 | Transimpedance, crossings | 63.0 to 64.0 dBOhm | 63.37 to 63.77 dBOhm | 63.77 at ff_wcs_cold sample 12 | extracted core |
-| Bandwidth with the bond | at least 1.5 GHz | 1.66 GHz | ss_hot sample 6 | extracted core |
-| Bandwidth, crossings | at least 1.5 GHz | 1.67 GHz | ss_bcs_hot sample 6 | extracted core |
-| Peaking with the bond | at most 1.5 dB | 1.22 dB | ff_cold sample 19 | extracted core |
-| Peaking, crossings | at most 1.5 dB | 1.26 dB | ff_wcs_cold sample 19 | extracted core |
+| Bandwidth with the bond | at least 1.5 GHz | 1.675 GHz | ss_hot sample 6 | extracted core |
+| Bandwidth, crossings | at least 1.5 GHz | 1.68 GHz | ss_bcs_hot sample 6 | extracted core |
+| Peaking with the bond | at most 1.5 dB | 1.23 dB | ff_cold sample 19 | extracted core |
+| Peaking, crossings | at most 1.5 dB | 1.25 dB | ff_wcs_cold sample 19 | extracted core |
 | Peaking at every gain code | at most 1.5 dB | 1.26 dB | ff_wcs_cold sample 19 | extracted core |
 | Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 272 nA rms | ff_hot sample 6 | extracted core |
 | Offset after trim | at most 4 mV | 2.17 mV | ff_hot sample 4 | extracted core |
-| Offset untrimmed (reported) | none | 8.63 mV | largest of 100 samples | extracted core |
+| Offset untrimmed (reported) | none | 8.62 mV | largest of 100 samples | extracted core |
 | Trim converges | 1 | 1 in all 180 samples | every corner and crossing | extracted core |
-| Power at tt, CML load excluded, loop off | at most 7 mW | 2.14 mW | tt | extracted core |
-| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 97.8% | tt | extracted core |
+| Power at tt, CML load excluded, loop off | at most 7 mW | 2.16 mW | tt | extracted core |
+| Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 99.0% | tt | extracted core |
 | Bit errors | 0 | 0 | every corner | extracted core |
 | Phase margin, signal loop | at least 45 deg | 55.7 deg | ff_cold | extracted core |
-| Phase margin, replica loop | at least 45 deg | 57.6 deg | ff_cold | extracted core |
-| Start-up settling after a 1 us ramp | at most 1000 ns | 393 ns | ss_cold | extracted core |
+| Phase margin, replica loop | at least 45 deg | 56.6 deg | ff_cold | extracted core |
+| Start-up settling after a 1 us ramp | at most 1000 ns | 432 ns | ss_cold | extracted core |
 | Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_cold sample 4 | extracted core |
-| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 44.8 mV | ff_cold sample 3 | extracted core |
-| Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.24 dB | ss_cold sample 17 | extracted core |
-| Zt at 100 kHz over Zt at 100 MHz (flatness) | at most 1.015 | 1.0097 | ff_hot sample 3 | extracted core |
-| Abidi sizing penalty | at most 0.5 dB | 1.91 dB, unmet | tt | scaled schematic of the stage, extracted wiring |
+| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 44.5 mV | ff_cold sample 6 | extracted core |
+| Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.23 dB | ss_hot sample 17 | extracted core |
+| Zt at 100 kHz over Zt at 100 MHz (flatness) | at most 1.015 | 1.0095 | ff_hot sample 11 | extracted core |
+| Abidi sizing penalty | at most 0.5 dB | 1.91 dB, unmet, out of reach (three records) | tt | scaled schematic of the stage, extracted wiring |
 | Open-loop gain of tia_stages (extracted) | at least 13 | 17.5 | ss_cold | extracted cell |
 | rf_array switch drift, codes 0, 7, 15 (extracted) | at most 0.5% | 0.07% | ss_cold | extracted cell |
-| Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 2.2% | ff_wcs_cold | model against extracted core |
-| Model peaking with the bond (the model's own) | at most 1.5 dB | 1.32 dB | ff_cold | model |
-| Power-down supply current, en low | at most 5 uA | 0.54 uA | ff_hot | extracted core |
-| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 855 ns | ss_hot | extracted core |
+| Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 2.1% | ff_wcs_cold | model against extracted core |
+| Model peaking with the bond (the model's own) | at most 1.5 dB | 1.29 dB | ff_cold | model |
+| Power-down supply current, en low | at most 5 uA | 0.94 uA | ff_hot | extracted core |
+| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 859 ns | ff_wcs_cold | extracted core |
 | Decoder bench, failures and unknown outputs | 0 | 0 in 263169 cases | RTL and mapped gates | RTL and Yosys gates (Icarus) |
 | Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.334 ns and 0.1374 ns | routed decoder | stock OpenROAD flow |
 | Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow |
 
 The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
-most 1.3 dB, bandwidth at least 1.7 GHz) no longer all hold: the bandwidth reads 1.66 GHz at ss_hot
-sample 6, 10.8% above its row. Since the CI run of c548a60 (1.78 GHz) the vbp filter holds the load's
+most 1.3 dB, bandwidth at least 1.7 GHz) no longer all hold: the bandwidth reads 1.675 GHz at ss_hot
+sample 6, 11.7% above its row. Since the CI run of c548a60 (1.78 GHz) the vbp filter holds the load's
 gate over the band, the damping capacitor grew from 7.0 to 13.1 fF for the damping the load's diode
-action used to give, and the offset loop's source sits on `in` (about 15 fF) while off: the loop costs
-about 3.5% at ss_hot (1.69 against 1.75 GHz with nominal devices), the damping capacitor most of the
-rest. The stretch rows are missed: bandwidth 2 GHz (1.66 GHz at ss_hot) and noise 200 nA (208 to
-272 nA). The Abidi row reads 1.91 dB at tt; its three attempts were recorded before the vbp filter
-change, and the bound that made it out of reach holds for that circuit only (doc/abidi_sweep.rst). It is
-the only row in `signoff/pending`, with its best figure and its attempts; `make check` prints that list.
+action used to give, and the offset loop's source sits on `in` (about 15 fF) while off. The redesigned
+loop moved its sense low-pass off `out`, which gained 1% (1.66 to 1.675 GHz), and put 8 um of precharge
+switch on `outr`, which took 1 deg off the replica loop's margin at ff_cold; its larger switches raised
+the power-down current from 0.54 to 0.94 uA at ff_hot. The stretch rows are missed: bandwidth 2 GHz
+(1.675 GHz at ss_hot) and noise 200 nA (208 to 272 nA). The Abidi row reads 1.91 dB at tt and stands
+unmet and out of reach: its three attempts are recorded in doc/failures/abidi_sizing_attempt_1.rst to
+_3.rst, made before the vbp filter change, and the bound that made it out of reach holds for that
+circuit only (doc/abidi_sweep.rst). It is the only row in `signoff/pending`, which also lists the open
+faults of the offset loop (below); `make check` prints that list.
 
 ## Offset loop mode
 
-With `loop_en` high (and `en` high) the offset loop (circuit/offset_loop.spice) senses the mean of `out`
-against `outb` through a 1.09 MOhm / 3 pF low-pass, integrates it, and feeds `in` through a PMOS
-source with the average photocurrent, so the stage keeps its dark operating point and `out - outb` is
-zero-mean at the CML pair. The source is a 1:8 mirror whose input device is the common-source stage of
-a local loop that forces the integrator's voltage across 8.6 kOhm of rsil and rppd, so the loop's
-corner follows resistors and a capacitor, not a device's gm; a 4 uA standing current into `inr` lets it
-correct an offset of either sign. While `lon` is low the integrator is held in reset with the source off;
-an RC timer fed from the bias releases it about 2.3 us after the bias is up, so a supply ramp with both
-pins tied high passes through the same hold. With `loop_en` low the loop is off and held, and every
-locked row, the trim and the specified benches run in that state. The loop is simulated from its
+With `loop_en` high (and `en` high) the offset loop (circuit/offset_loop.spice) feeds `in` with the
+average photocurrent, so the stage keeps its dark operating point and `out - outb` is zero-mean at the
+CML pair. A two-stage amplifier integrates `outb - out` onto node `s` through 2.25 MOhm and 3 pF (the
+same network on its other input cancels the integrator's zero). A PMOS follower in the amplifier's own
+loop, degenerated by 3.3 kOhm of rsil and rppd to vdd, turns `s` into a current; an NMOS sink takes its
+standing 16.8 uA off, and a 1:1 NMOS mirror feeds a 1:8 PMOS source into `in` behind a two-stage gate
+filter. The corner follows resistors and a capacitor, and the amplifier's own loop keeps the follower's
+gain, 0.6 to 0.9, in it at every current: the first version, whose V-to-I ran through the mirror's
+input device, oscillated from 100 uA (doc/failures/loop_local_oscillation.rst). A 4 uA standing current
+into `inr` lets the loop correct an offset of either sign. While `lon` is low, and about 2.3 us after
+the bias is up, the loop is held with the follower at its standing point and the source off; it is
+released in three steps 250 ns apart (doc/failures/loop_release_sequence.rst), so a supply ramp with
+both pins tied high passes through the same hold. With `loop_en` low the loop is off and held, and
+every locked row, the trim and the specified benches run in that state. The loop is simulated from its
 schematic: it is not drawn yet. The Verilog-A model covers `loop_en` low only.
 
-The loop's rows are the project's own (signoff/postdiode_tia.toml). The figures below are from the
-same CI run of b8a67f2: the loop bench with 20 fixed-seed samples at each locked corner, the overload,
-loop_power and loop_null benches with nominal devices.
+The loop's rows are the project's own (signoff/postdiode_tia.toml). Its stability is judged at both
+ends of its range by kicked transients at 5 ns a step (the `loop_stability` bench, nominal devices) and
+by Tian's probe inside the block at the follower's gate as well as at `in`. The figures below are from
+the same run of bc27967: the loop bench with 20 fixed-seed samples at each locked corner, the other loop
+benches with nominal devices.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | DC range, Zt within 1 dB and mean within 3 mV | at least 250 uA | 500 uA, the top of the sweep, in every sample | every corner and sample | schematic loop, extracted core |
-| Bandwidth, loop on, dark and 2 uA | at least 1.5 GHz | 1.65 GHz | ss_hot sample 6 | schematic loop, extracted core |
-| Input noise, loop on, dark and 2 uA | at most 300 nA rms | 285 nA rms | ff_hot sample 6 | schematic loop, extracted core |
-| Low-frequency corner of out - outb, 2 uA and 250 uA | at most 250 kHz | 93 kHz | ff_hot sample 7 | schematic loop, extracted core |
-| Phase margin of the loop, 0 and 250 uA | at least 60 deg | 69.5 deg | ff_cold sample 9 | schematic loop, extracted core |
-| Residual offset, loop on | at most 3 mV | 1.66 mV | ff_hot sample 15 | schematic loop, extracted core |
-| Settling, 0 to 100 uA and back, within 3 mV | at most 20 us | 16.5 us | ss_cold sample 13 | schematic loop, extracted core |
-| Wake-up, from en and from a 1 us supply ramp, within 3 mV | at most 20 us | 8.6 us | ss_hot sample 1 | schematic loop, extracted core |
-| Source's peak during wake-up | at most 50 uA | 13.6 uA | ff_hot sample 8 | schematic loop, extracted core |
+| Bandwidth, loop on, dark and 2 uA | at least 1.5 GHz | 1.656 GHz | ss_hot sample 6 | schematic loop, extracted core |
+| Input noise, loop on, dark and 2 uA | at most 300 nA rms | 281.6 nA rms | ff_cold sample 13 | schematic loop, extracted core |
+| Low-frequency corner of out - outb, 2 uA and 250 uA | at most 250 kHz | 131 kHz | ff_cold sample 13 | schematic loop, extracted core |
+| Phase margin of the offset loop at `in`, 0 and 250 uA | at least 60 deg | 67.6 deg | ff_cold sample 13 | schematic loop, extracted core |
+| Phase margin of the loop inside the block, at the follower's gate, 0 and 500 uA | at least 60 deg | 70.0 deg | ff_hot sample 17 | schematic loop, extracted core |
+| Ripple of out - outb after a 1 uA kick, 0, 100, 250 and 500 uA, 5 ns steps | at most 1 mV | 0.14 mV | ff_hot | schematic loop, extracted core |
+| Residual offset, loop on | at most 3 mV | 1.42 mV | ss_cold sample 7 | schematic loop, extracted core |
+| Settling, 0 to 100 uA and back, within 3 mV | at most 20 us | 14.2 us | ss_cold sample 16 | schematic loop, extracted core |
+| Settling, 400 to 500 uA and back, within 3 mV, 5 ns steps | at most 20 us | 15.1 us | ss_cold | schematic loop, extracted core |
+| Wake-up, from en and from a 1 us supply ramp, within 3 mV | at most 20 us | 11.8 us | ff_hot sample 4 | schematic loop, extracted core |
+| Source's peak during wake-up | at most 50 uA | 41.9 uA | ff_hot sample 13 | schematic loop, extracted core |
 | Power of the loop, dark | at most 0.2 mW | 0.03 mW | tt | schematic loop, extracted core |
 | Overload, PRBS7 at 250 uA average, 10 dB extinction: errors | 0 | 0 | every corner | schematic loop, extracted core |
 | Overload: eye at the CML pair | at least 50% | 89.1% | ff_hot | schematic loop, extracted core |
-| Loop null, untrimmed, 100 uA (the planted fault's row) | at most 3 mV | 0.22 mV | ff_hot | schematic loop, extracted core |
+| Loop null, untrimmed, 100 uA | at most 3 mV | 0.25 mV | ff_hot | schematic loop, extracted core |
+
+With the loop on, the input noise grows with the average current, about as the photodiode's own shot
+noise does (doc/datasheet.rst, section Offset loop mode). A review of the redesigned loop found five
+faults that no row covers yet, listed in `signoff/pending` and doc/design_review.rst (N1 to N5): the
+loop locks with its source off when the light steps well past its range (1.2 mA at tt), supply ripple
+reaches `in` through the follower's resistor to vdd (2.4 uA per mV between the loop's crossover and the
+gate filter), a slow supply ramp releases it early, its integrator winds up in overload, and a short
+supply cycle shortens the hold.
 
 ## Layout
 
