@@ -25,7 +25,9 @@ Cause
 Fix
   The release runs in three steps: the reset and precharge open on ``run``; the amplifier and the
   follower follow 250 ns later (``drive``, a NAND of ``run`` and its RC-delayed copy, so the hold
-  still comes at once); the source's filter is released another 250 ns later (``open``). Held, the
+  still comes at once); the source's filter is released another 250 ns later (``open``), which did
+  not move the peak at ff_hot (47.7 against 48.4 uA) and stays as a guard against the amplifier's
+  start. What set the peak is the hold current: held, the
   follower is a diode at its standing current less 2.1 uA, so the source starts just off and the
   dead zone is a few millivolts of ``s``. The precharge comes from outr, the replica's output ahead of
   its low-pass. Source's peak after this: 6 to 35 uA over the five corners, nominal devices.
