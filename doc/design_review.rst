@@ -636,3 +636,27 @@ in ``signoff/pending`` with no row yet. No requirement was eased.
      - None: every row at 500 uA holds in every sample (local margin, DC range).
      - ``loop`` bench, rows ``loop_local_phase_margin`` and ``loop_dc_range``; ``loop_stability`` at
        500 uA.
+
+Not covered yet
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - Finding
+     - State
+   * - E4
+     - The model's noise is white; the circuit's input noise rises below about 10 MHz.
+     - Not built: the model's flicker term and its row come with the model's noise and loop mode.
+   * - A1, A2, A4, A5
+     - The limiting amplifier's gain and bandwidth budget, its noise share, the specified pair's tail in
+       triode, and the loops' steady state in the eye runs.
+     - Not built: the limiting amplifier is not designed yet; no bench or row exists.
+   * - A3
+     - Compensating the offset loop's local loop for its largest gain breaks its dark end.
+     - Covered by the redesign (O1): the V-to-I's loop gain no longer runs through a device whose
+       current spans the range. ``loop`` bench, row ``loop_local_phase_margin`` at 0 and 500 uA with
+       20 samples at the five corners (worst 70.0 deg, ff_hot sample 17, run of bc27967), and
+       ``loop_noise`` at ff_hot (275.9 nA nominal; 281.6 nA worst, ff_cold sample 13).
