@@ -42,13 +42,15 @@ $(MODEL): model/postdiode_tia.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# tia_stages and rf_array from the kit's PCells
-layout: $(PACKAGES)
-	$(PYTHON) layout/draw_core.py --out build/gds
+# the drawn blocks from the kit's PCells, one script a block (layout/kit.py is what they share)
+LAYOUT := $(patsubst layout/%.py,%,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
 
-# pictures of the drawn cells for the README
-layout-png: layout
-	$(PYTHON) scripts/layout_png.py
+layout: $(PACKAGES)
+	@for cell in $(LAYOUT); do $(PYTHON) layout/$$cell.py --out build/gds || exit 1; done
+
+# pictures of the drawn blocks in doc/
+layout-png: $(PACKAGES)
+	@for cell in $(LAYOUT); do $(PYTHON) layout/$$cell.py --out build/gds --png doc || exit 1; done
 
 # every bench once at the typical corner, nominal devices
 typical: $(PACKAGES) $(DECODER) $(MODEL) layout

@@ -151,18 +151,17 @@ def loop_plot(run, out):
 
 def core_plot(gds, out):
     """Both drawn cells side by side, as KLayout renders them in the kit's layer colours."""
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import layout_png
+    sys.path.insert(0, str(ROOT / "layout"))
+    import kit
 
-    layer_props = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     pictures = []
     with tempfile.TemporaryDirectory() as folder:
-        for cell in layout_png.CELLS:
+        for cell in ("tia_stages", "rf_array"):
             path = Path(gds) / f"{cell}.gds"
             if not path.is_file():
                 sys.exit(f"{path}: missing; run make layout first")
             png = Path(folder) / f"{cell}.png"
-            layout_png.render(path, png, layer_props, 480)
+            kit.render(path, png, 480)
             pictures.append(plt.imread(png)[..., :3])
     height = max(picture.shape[0] for picture in pictures)
     gap = np.ones((height, 16, 3))
