@@ -16,7 +16,7 @@ BENCHES := trim power function stability startup sweep headroom model enable loo
 DECODER := build/circuit/trim_decoder.spice
 MODEL := build/model/postdiode_tia.osdi
 
-.PHONY: all packages decoder model layout layout-png typical check test signoff plots tables sweep noise-table sensitivity clean
+.PHONY: all packages decoder model layout layout-png floor-plan typical check test signoff plots tables sweep noise-table sensitivity clean
 
 all: typical
 
@@ -43,7 +43,7 @@ $(MODEL): model/postdiode_tia.va
 	openvaf $< -o $@
 
 # the drawn blocks from the kit's PCells, one script a block (layout/kit.py is what they share)
-LAYOUT := $(patsubst layout/%.py,%,$(filter-out layout/kit.py,$(wildcard layout/*.py)))
+LAYOUT := $(patsubst layout/%.py,%,$(filter-out layout/kit.py layout/floor_plan.py,$(wildcard layout/*.py)))
 
 layout: $(PACKAGES)
 	@for cell in $(LAYOUT); do $(PYTHON) layout/$$cell.py --out build/gds || exit 1; done
@@ -51,6 +51,10 @@ layout: $(PACKAGES)
 # pictures of the drawn blocks in doc/
 layout-png: $(PACKAGES)
 	@for cell in $(LAYOUT); do $(PYTHON) layout/$$cell.py --out build/gds --png doc || exit 1; done
+
+# the blocks placed in the macro's outline, with the nets' estimated loads, and its picture in doc/
+floor-plan: layout $(DECODER)
+	$(PYTHON) layout/floor_plan.py --png doc
 
 # every bench once at the typical corner, nominal devices
 typical: $(PACKAGES) $(DECODER) $(MODEL) layout

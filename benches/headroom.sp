@@ -13,6 +13,19 @@ ecopygate copygate 0 in 0 1
 ecopydrain copydrain 0 xdut.xstages.d1 0 1
 xcopy copydrain copygate 0 0 sg13_lv_nmos w=34u l=0.13u ng=16
 
+* The bias block's PMOS currents from bench copies at its node voltages, for the same reason
+* (each copy draws its own mismatch, so in a sample these read the die only roughly)
+efeed feeddrain 0 xdut.xbias.cb 0 1
+efeedgate feedgate 0 xdut.xbias.pr 0 1
+xfeed feeddrain feedgate vdd vdd sg13_lv_pmos w=176u l=2u ng=22
+ereference referencenode 0 xdut.xbias.pd 0 1
+xreference referencenode referencenode vdd vdd sg13_lv_pmos w=5u l=0.2u
+ecopyload loadcopy 0 xdut.xbias.la 0 1
+ecopyloadgate loadgate 0 xdut.vbp 0 1
+xloadcopy loadcopy loadgate vdd vdd sg13_lv_pmos w=2.5u l=0.2u
+efeedreference feedreference 0 xdut.xbias.pr 0 1
+xfeedreference feedreference feedreference vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+
 .control
 set num_threads=1
 set worst = 1e3
@@ -27,8 +40,8 @@ foreach supply 1.0 1.04 1.08 1.2 1.32
   op
   * margin, feed and bias current
   let margin = (v(xdut.xstages.d1) - @n.xcopy.nsg13_lv_nmos[vdss]) * 1e3
-  let feed = abs(@n.xdut.xbias.xmpf.nsg13_lv_pmos[ids]) * 1e6
-  let bias = (abs(@n.xdut.xbias.xmbp.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmlc.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpr.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmpf.nsg13_lv_pmos[ids]) + abs(@ibench[dc])) * 1e6
+  let feed = abs(i(efeed)) * 1e6
+  let bias = (abs(i(ereference)) + abs(i(ecopyload)) + abs(i(efeedreference)) + abs(i(efeed)) + abs(@ibench[dc])) * 1e6
   let vcas_op = v(xdut.vcas)
   if margin < $worst
     set worst = "$&margin"

@@ -32,7 +32,9 @@ NOISE_BAND = 1.5e9 - 100e3
 PROBE_SOURCE = loop_steps.PROBE_SOURCE
 PROBE_CURRENT = "iloopprobe"
 # Tian's probe at the gate of the loop's follower, inside the block
-FOLLOWER = "XMV "
+FOLLOWER_GATE = "g"
+FOLLOWER_BULK = "s"
+FOLLOWER_WIDTH = 48e-6
 LOCAL_SOURCE = "vlocalprobe"
 LOCAL_CURRENT = "ilocalprobe"
 LOCAL_NODE = "local_gate"
@@ -53,8 +55,30 @@ def probed_top(folder):
     return path
 
 
+def follower_fingers(lines):
+    """Indexes of the follower's fingers: PMOS with the gate on g and the bulk on s.
+
+    Found by nets, since Magic's extraction renames devices and writes each finger apart."""
+    hits = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "Xx" and fields[5] == "sg13_lv_pmos" \
+                and fields[2] == FOLLOWER_GATE and fields[4] == FOLLOWER_BULK:
+            hits.append(index)
+    return hits
+
+
+def total_width(lines):
+    """Sum of w over device lines, in metres (the kit's w is the total over fingers)."""
+    total = 0.0
+    for line in lines:
+        values = dict(field.split("=", 1) for field in line.split()[6:] if "=" in field)
+        total += float(values["w"].rstrip("u")) * 1e-6
+    return total
+
+
 def probed_follower(text):
-    """Netlist text with Tian's probe between the follower XMV's gate and its driver, in offset_loop.
+    """Netlist text with Tian's probe between the follower's gate and its driver, in offset_loop.
 
     The local loop (amplifier, follower, integrator capacitor) runs inside the block, and the probe
     at `in` sees it only through the outer loop.
@@ -63,15 +87,17 @@ def probed_follower(text):
     if found is None:
         raise SystemExit("no offset_loop subcircuit in the cells file")
     lines = found.group(0).splitlines()
-    hits = [index for index, line in enumerate(lines) if line.startswith(FOLLOWER)]
-    if len(hits) != 1:
-        raise SystemExit(f"offset_loop holds {len(hits)} lines starting '{FOLLOWER}', not one")
-    fields = lines[hits[0]].split()
-    gate = fields[2]
-    fields[2] = LOCAL_NODE
-    lines[hits[0]:hits[0] + 1] = [" ".join(fields),
-                                  f"{LOCAL_SOURCE.upper()} {LOCAL_NODE} {gate} dc 0 ac 0",
-                                  f"{LOCAL_CURRENT.upper()} 0 {LOCAL_NODE} dc 0 ac 0"]
+    hits = follower_fingers(lines)
+    width = total_width([lines[index] for index in hits])
+    if abs(width - FOLLOWER_WIDTH) > 0.01 * FOLLOWER_WIDTH:
+        raise SystemExit(f"offset_loop: the PMOS on gate {FOLLOWER_GATE} and bulk {FOLLOWER_BULK} are "
+                         f"{width * 1e6:g} um wide, not the follower's {FOLLOWER_WIDTH * 1e6:g} um")
+    for index in hits:
+        fields = lines[index].split()
+        fields[2] = LOCAL_NODE
+        lines[index] = " ".join(fields)
+    lines[hits[-1] + 1:hits[-1] + 1] = [f"{LOCAL_SOURCE.upper()} {LOCAL_NODE} {FOLLOWER_GATE} dc 0 ac 0",
+                                        f"{LOCAL_CURRENT.upper()} 0 {LOCAL_NODE} dc 0 ac 0"]
     return text[:found.start()] + "\n".join(lines) + text[found.end():]
 
 

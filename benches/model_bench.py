@@ -76,7 +76,7 @@ def stage(corner):
              "xbias ibias en enb vbp vcas vbn vdd 0 bias_mirror",
              "xstages in inr out outr vcas vbp vdd 0 tia_stages",
              "xreplica outr inr outb 0 replica_rf",
-             "xwiring in out inr outr 0 core_wiring",
+             "xwiring in out outb inr outr vbp vcas vbn 0 core_wiring",
              "vcml vddcml 0 dc {vdd}",
              "itail vddcml tail_bias dc 50u",
              "xcml out outb cmlp cmln tail_bias vddcml 0 cml_load",

@@ -14,7 +14,7 @@ import numpy as np
 from frontend import ROOT, Corner, open_trimmed, report, subcircuit, transimpedance, with_schematic
 from tia import measure
 
-DRAWN = ("tia_stages", "rf_array")
+DRAWN = ("tia_stages", "rf_array", "replica_rf", "offset_dac", "bias_mirror", "offset_loop")
 
 # device name patterns, first match wins
 GROUPS = (

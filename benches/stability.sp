@@ -13,7 +13,7 @@ vprobe_replica outr outr_stage dc 0 ac 0
 iprobe_replica 0 outr dc 0 ac 0
 xrf out in gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 vdd 0 rf_array
 xreplica outr inr outb 0 replica_rf
-xwiring in out inr outr 0 core_wiring
+xwiring in out outb inr outr vbp vcas vbn 0 core_wiring
 xdac in inr vbn tosig torep mag2 mag1 mag0 0 offset_dac
 xbias ibias en enb vbp vcas vbn vdd 0 bias_mirror
 xloop out outb in inr outr lon lonb vbn vdd 0 offset_loop

@@ -2,7 +2,7 @@
 .subckt bias_mirror ibias en enb vbp vcas vbn vdd vss
 
 * input diode, 50 uA
-XMB1 ibias ibias vss vss sg13_lv_nmos w=12u l=2u
+XMB1 ibias ibias vss vss sg13_lv_nmos w=12u l=2u ng=4
 XMD1 ibias enb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * vbn low-pass, 20 kOhm and 1 pF, 8 MHz
@@ -11,7 +11,8 @@ XCN vbn vss cap_cmim w=25.8u l=25.8u
 XMD2 vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * PMOS reference, 62.5 uA, one finger of the 16-finger load
-XMB2 pd vbn vss vss sg13_lv_nmos w=15u l=2u
+XMB2 pd vbn vss vss sg13_lv_nmos w=15u l=2u ng=5
+* 3 um fingers, interdigitated with the diode's
 XMBP pd pd vdd vdd sg13_lv_pmos w=5u l=0.2u
 
 * vbp low-pass to the supply, 11 pF behind 0.5 kOhm and the diode's 2.1 kOhm, 5 MHz.
@@ -22,9 +23,12 @@ XRP pd vbp vss rppd w=0.5u l=1u
 * two squares: the diode sets most of the corner, and more resistance slows the wake-up
 XCP vbp vdd cap_cmim w=25.8u l=25.8u
 * 1 pF, over the MOS capacitor
-XCM vdd vbp vdd vdd sg13_lv_pmos w=1600u l=0.5u ng=320
-* 9.2 to 10 pF at the load's Vsg of 0.62 to 0.71 V; short fingers for little channel resistance
+XCM vdd vbp vdd vdd sg13_lv_pmos w=1600u l=0.5u ng=40
+* 9.2 to 10 pF at the load's Vsg of 0.62 to 0.71 V; short channel for little channel resistance
 * and noise. In power-down it sits at Vsg = 0 and holds a third of that, so wake-up moves less charge.
+* 40 um fingers, gate contacted at one end: 80 squares of 7 Ohm (8 at wcs), a third of that
+* distributed, 5 Ohm for the 40 in parallel against the 2.6 kOhm that vbp sees. 40 instances
+* rather than 320 in every extracted simulation.
 XMD3 vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Cascode bias: a copy of the cascode (XMC2, diode) over a copy of M1 in triode (XMC1A/B).

@@ -8,15 +8,20 @@ XBIAS ibias en enb vbp vcas vbn vdd vss bias_mirror
 XLOOP out outb in inr outr lon lonb vbn vdd vss offset_loop
 XDECODER gain3 gain2 gain1 gain0 offset3 offset2 offset1 offset0 en loop_en
 + gon3 gon2 gon1 gon0 goff3 goff2 goff1 goff0 mag2 mag1 mag0 tosig torep enb lon lonb vdd vss trim_decoder
-XWIRING in out inr outr vss core_wiring
+XWIRING in out outb inr outr vbp vcas vbn vss core_wiring
 .ends postdiode_tia
 
-* core_wiring: metal between the blocks, which no cell's extraction holds
-* From the floor plan at about 0.1 fF/um: in runs about 60 um (array, DAC, pad), out about 80 um
-* (array, CML pair), inr and outr about 30 um each.
-.subckt core_wiring in out inr outr vss
-XCIN in vss cparasitic c=6f
-XCOUT out vss cparasitic c=8f
-XCINR inr vss cparasitic c=3f
-XCOUTR outr vss cparasitic c=3f
+* core_wiring: metal between the blocks, which no block's extraction holds
+* Half perimeter of each net's ports and pins in the floor plan, at 0.1 fF/um (layout/floor_plan.py,
+* table in the README). in and out leave on the macro's right edge; vbp, vcas and vbn climb from
+* the core to the bias block above the offset loop.
+.subckt core_wiring in out outb inr outr vbp vcas vbn vss
+XCIN in vss cparasitic c=8.5f
+XCOUT out vss cparasitic c=6.2f
+XCOUTB outb vss cparasitic c=31.9f
+XCINR inr vss cparasitic c=11.3f
+XCOUTR outr vss cparasitic c=8.7f
+XCVBP vbp vss cparasitic c=34.7f
+XCVCAS vcas vss cparasitic c=34.2f
+XCVBN vbn vss cparasitic c=41.7f
 .ends core_wiring

@@ -32,7 +32,6 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 EXTBLOCK = (111, 0)
-NSD = (7, 0)
 
 VIA_BELOW = {VIA1: METAL1, VIA2: METAL2, VIA3: METAL3, VIA4: METAL4}
 VIA_ABOVE = {VIA1: METAL2, VIA2: METAL3, VIA3: METAL4, VIA4: METAL5}
@@ -201,16 +200,13 @@ def tap_strips(block, mos, strips, y):
 
 
 def resistor(block, kind, w, l, x, y):
-    """An rppd or rhigh unit at (x, y), body along y; returns its two Metal1 heads, bottom first.
+    """An rppd, rhigh or rsil unit at (x, y), body along y; its two Metal1 heads, bottom first.
 
-    Magic extracts these only under EXTBlock (and rhigh only with nSD), which the GDS must carry."""
+    The PCell carries the EXTBlock (and for rhigh the nSD) that Magic needs to extract it."""
     cell = block.kit_cell(kind, {"w": f"{w:g}u", "l": f"{l:g}u"})
     block.place(cell, x, y)
     heads = sorted((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == METAL1),
                    key=lambda box: box[0][1])
-    block.rect(EXTBLOCK, x - 0.2, y, x + w + 0.2, y + l)
-    if kind == "rhigh":
-        block.rect(NSD, x - 0.2, y, x + w + 0.2, y + l)
     return [(x + a[0], y + a[1], x + b[0], y + b[1]) for a, b in heads]
 
 

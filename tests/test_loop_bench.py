@@ -56,12 +56,12 @@ def test_probed_top_puts_the_probe_between_the_source_and_in(tmp_path):
 
 
 LOOP_CELL = """.subckt other a b
-XMV a b c c sg13_lv_pmos w=1u l=1u
+XMV a g s s sg13_lv_pmos w=48u l=0.5u ng=8
 .ends other
 .subckt offset_loop out outb in inr lon lonb vbn vdd vss
 XM2 g o1 vdd vdd sg13_lv_pmos w=8u l=2u
 XMV e g s s sg13_lv_pmos w=48u l=0.5u ng=8
-XMVB e g s s sg13_lv_pmos w=1u l=0.5u
+XHGP g drive e vdd sg13_lv_pmos w=1u l=0.13u
 .ends offset_loop
 """
 
@@ -71,14 +71,24 @@ def test_follower_probe_breaks_the_gate_inside_offset_loop_only():
     assert "XMV e local_gate s s sg13_lv_pmos w=48u l=0.5u ng=8" in text
     assert "VLOCALPROBE local_gate g dc 0 ac 0" in text
     assert "ILOCALPROBE 0 local_gate dc 0 ac 0" in text
-    assert "XMV a b c c sg13_lv_pmos" in text
-    assert "XMVB e g s s" in text
+    assert "XMV a g s s sg13_lv_pmos" in text
+    assert "XHGP g drive e vdd" in text
 
 
-def test_follower_probe_needs_one_follower_line():
-    missing = LOOP_CELL.replace("XMV e g s s sg13_lv_pmos w=48u", "XMW e g s s sg13_lv_pmos w=48u")
-    repeated = LOOP_CELL.replace("XM2 g o1", "XMV g o1")
-    for text in (missing, repeated):
+def test_follower_probe_finds_the_extracted_fingers_by_their_nets():
+    fingers = "".join(f"X{k} {'e g s' if k % 2 else 's g e'} s sg13_lv_pmos w=6u l=0.5u\n" for k in range(8))
+    extracted = LOOP_CELL.replace("XMV e g s s sg13_lv_pmos w=48u l=0.5u ng=8\n", fingers)
+    text = loop_bench.probed_follower(extracted)
+    assert text.count("local_gate") == 8 + 2
+    assert "X1 e local_gate s s sg13_lv_pmos w=6u l=0.5u" in text
+    assert "X0 s local_gate e s sg13_lv_pmos w=6u l=0.5u" in text
+
+
+def test_follower_probe_needs_the_whole_follower():
+    missing = LOOP_CELL.replace("XMV e g s s sg13_lv_pmos w=48u", "XMV e g s vdd sg13_lv_pmos w=48u")
+    partial = LOOP_CELL.replace("XMV e g s s sg13_lv_pmos w=48u", "XMV e g s s sg13_lv_pmos w=24u")
+    doubled = LOOP_CELL.replace("XHGP g drive e vdd", "XHGP e g s s")
+    for text in (missing, partial, doubled):
         with pytest.raises(SystemExit):
             loop_bench.probed_follower(text)
 
