@@ -178,21 +178,29 @@ def dc_range(mean_currents, means, zt_currents, zts):
 def phase_margin(session, tester, photocurrent, probe=OUTER_PROBE):
     """Margin by Tian's probe: `probe` names the node where the current goes in, the zero-volt
     source and the current source."""
-    node, voltage, current = probe
     tester.set_photocurrent(photocurrent)
     session.command("alter @iph[acmag] = 0")
+    # from 1 kHz: both loops have a gain of 40 or more there
+    freq, gain = loop_gain(session, probe, "ac dec 10 1e3 1e9")
+    session.command("alter @iph[acmag] = 1")
+    return measure.phase_margin(freq, gain)
+
+
+def loop_gain(session, probe, sweep):
+    """Loop gain by Tian's probe from two AC runs of `sweep`: one with the probe's voltage source
+    driven, one with its current source. `probe` names the node where the current goes in, the
+    zero-volt source and the current source."""
+    node, voltage, current = probe
     runs = []
     for source in (f"@{voltage}[acmag]", f"@{current}[acmag]"):
         session.command(f"alter {source} = 1")
-        # from 1 kHz: both loops have a gain of 40 or more there
-        plot = session.run("ac dec 10 1e3 1e9")
+        plot = session.run(sweep)
         runs.append((np.real(plot.vector("frequency")), plot.vector(node), plot.vector(f"{voltage}#branch")))
         session.command(f"alter {source} = 0")
-    session.command("alter @iph[acmag] = 1")
     (freq, v1, i1), (freq_current, v2, i2) = runs
     if len(freq) != len(freq_current) or np.any(freq != freq_current):
         raise SystemExit("the two probe runs have different frequencies")
-    return measure.phase_margin(freq, measure.loop_gain_tian(v1, i1, v2, i2))
+    return freq, measure.loop_gain_tian(v1, i1, v2, i2)
 
 
 def main():

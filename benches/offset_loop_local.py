@@ -7,15 +7,16 @@ The outer loop is closed by ideal elements: `in`, `inr`, `outb` and `outr` held 
 the whole circuit the 4 uA that XMST feeds into `inr` lowers outb by the same Zt, so in the dark
 the source settles at that standing current; without it the dark point would sit in the source's
 dead zone, pinned by the amplifier's offset. lon is high, so .op finds the released state (the
-release timer's t at vss). The follower's fingers are found by their nets, since the extraction
-renames and splits devices.
+release timer's t at vss). The probe is the whole-circuit loop bench's, which finds the follower's
+fingers by their nets, since the extraction renames and splits devices.
 """
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from frontend import Corner, compact_models, report, subcircuit  # puts the project on the path
+from frontend import Corner, compact_models, report  # puts the project on the path
+from loop_bench import LOCAL_CURRENT, LOCAL_NODE, LOCAL_SOURCE, loop_gain, probed_follower  # noqa: E402
 from tia import measure  # noqa: E402
 from tia.ngspice import Session  # noqa: E402
 
@@ -23,36 +24,12 @@ ZT = 1496.0
 STANDING = 4e-6
 LEVEL = 0.65
 CURRENTS = {"0ua": 0.0, "500ua": 500e-6}
-GATE, SOURCE, DRAIN = "g", "s", "e"
-PROBE_NODE, PROBE_SOURCE, PROBE_CURRENT = "local_gate", "vlocalprobe", "ilocalprobe"
-
-
-def probed(text):
-    """offset_loop with Tian's probe between the follower's fingers and their driver g."""
-    found = subcircuit(text, "offset_loop")
-    if found is None:
-        raise SystemExit("no offset_loop subcircuit in the cells file")
-    lines = found.group(0).splitlines()
-    fingers = 0
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) > 5 and fields[5].lower() == "sg13_lv_pmos" and fields[2] == GATE and fields[4] == SOURCE \
-                and {fields[1], fields[3]} == {DRAIN, SOURCE}:
-            fields[2] = PROBE_NODE
-            lines[index] = " ".join(fields)
-            fingers += 1
-    if fingers == 0:
-        raise SystemExit("no follower finger (PMOS, gate g, source and bulk s, drain e) in offset_loop")
-    ends = len(lines) - 1
-    lines[ends:ends] = [f"{PROBE_SOURCE} {PROBE_NODE} {GATE} dc 0 ac 0", f"{PROBE_CURRENT} 0 {PROBE_NODE} dc 0 ac 0"]
-    print(f"follower_fingers = {fingers}")
-    return text[:found.start()] + "\n".join(lines) + text[found.end():]
 
 
 def main():
     corner = Corner()
     cells = corner.folder / "cells_probed.spice"
-    cells.write_text(probed(Path(corner.netlist).read_text()))
+    cells.write_text(probed_follower(Path(corner.netlist).read_text()))
     vdd = corner.supply
     lines = [
         "* offset_loop local loop",
@@ -76,7 +53,7 @@ def main():
         ".end",
     ]
     session = Session(lines, corner.folder)
-    node, voltage, current = f"xdut.{PROBE_NODE}", f"v.xdut.{PROBE_SOURCE}", f"i.xdut.{PROBE_CURRENT}"
+    probe = (f"xdut.{LOCAL_NODE}", f"v.xdut.{LOCAL_SOURCE}", f"i.xdut.{LOCAL_CURRENT}")
     margins = []
     for label, photocurrent in CURRENTS.items():
         session.command(f"alter vphoto dc = {photocurrent!r}")
@@ -88,14 +65,7 @@ def main():
         # held within the project's 3 mV of out - outb, the amplifier's offset times Zt aside
         if abs(source - photocurrent - STANDING) * ZT > 3e-3:
             raise SystemExit(f"the operating point at {label} is not the loop's: {source * 1e6:.3f} uA")
-        runs = []
-        for probe in (f"@{voltage}[acmag]", f"@{current}[acmag]"):
-            session.command(f"alter {probe} = 1")
-            plot = session.run("ac dec 20 1e2 1e9")
-            runs.append((np.real(plot.vector("frequency")), plot.vector(node), plot.vector(f"{voltage}#branch")))
-            session.command(f"alter {probe} = 0")
-        (freq, v1, i1), (_, v2, i2) = runs
-        gain = measure.loop_gain_tian(v1, i1, v2, i2)
+        freq, gain = loop_gain(session, probe, "ac dec 20 1e2 1e9")
         margin = measure.phase_margin(freq, gain)
         k = np.nonzero(np.abs(gain) < 1)[0][0]
         crossing = float(np.exp(np.interp(0.0, np.log(np.abs(gain[k - 1:k + 1]))[::-1], np.log(freq[k - 1:k + 1])[::-1])))

@@ -4,8 +4,8 @@
 Run: python3 layout/bias_mirror.py --out build/gds [--png doc]
 """
 import kit
-from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA1, VIA2,
-                 VIA3, VIA4, Block, resistor)
+from kit import (ACTIV, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA1, VIA2,
+                 VIA3, VIA4, Block, extend, gate_bar, resistor)
 
 # Channel tracks in Metal2 between the NMOS and PMOS rows, bottom to top; no filtered
 # bias beside its own unfiltered source (vbn and ibias, vcas and cb, vbp and pd)
@@ -19,26 +19,6 @@ def draw():
     risers = []  # Metal3 (net, x, y) down or up to the net's track
     drops = []   # Metal4 (net, x, y) down to the net's track
     m3_pads = []
-
-    def bar(mos, gates, side, edge=None):
-        """Poly bar over the chosen gates' ends, contacted under Metal1; returns the Metal1 bar."""
-        edge = (mos.y1 if side > 0 else mos.y0) if edge is None else edge
-        centres = [sum(mos.gates[k]) / 2 for k in gates]
-        x0, x1 = centres[0] - 0.15, centres[-1] + 0.15
-        for k in gates if side > 0 and edge > mos.y1 else ():  # gate poly up to a raised bar
-            block.rect(GATPOLY, mos.gates[k][0], mos.y1, mos.gates[k][1], edge + 0.12)
-        block.rect(GATPOLY, x0, edge + side * 0.10, x1, edge + side * 0.48)
-        for cx in centres:
-            block.rect(CONT, cx - 0.08, edge + side * 0.25, cx + 0.08, edge + side * 0.41)
-        box = (x0 - 0.01, min(edge + side * 0.20, edge + side * 0.46), x1 + 0.01, max(edge + side * 0.20, edge + side * 0.46))
-        block.rect(METAL1, *box)
-        return box
-
-    def extend(block, mos, strips, y):
-        """Metal1 from inside the chosen strips to y (the 0.2 um fingers' strips start 20 nm in)."""
-        for k in strips:
-            a, b = mos.strips[k]
-            block.rect(METAL1, a, y, b, (mos.y0 + mos.y1) / 2)
 
     def mid(box):
         return (box[1] + box[3]) / 2
@@ -66,7 +46,7 @@ def draw():
     units = [(kind, block.mos("nmos", 3, 2, 1, 3.2 * i, 0.0)) for i, kind in enumerate("DbababababD")]
     y_ibias, y_pd = 0.9, 2.1
     for kind, u in units:
-        box = bar(u, [0], +1)
+        box = gate_bar(block, u, +1, [0])
         extend(block, u, [0] if kind != "D" else [0, 1], y_rail[1])
         if kind == "D":
             link(box, u, 0)
@@ -88,7 +68,7 @@ def draw():
     # XMA (a, three fingers) and its mirror XMAN (n), which holds the copy's drain
     units = [(kind, block.mos("nmos", 4, 4, 1, 36.5 + 5.2 * i, 0.0)) for i, kind in enumerate("DanaaD")]
     for kind, u in units:
-        box = bar(u, [0], +1)
+        box = gate_bar(block, u, +1, [0])
         extend(block, u, [0] if kind != "D" else [0, 1], y_rail[1])
         if kind == "D":
             link(box, u, 0)
@@ -108,12 +88,12 @@ def draw():
     c2 = block.mos("nmos", 1, 0.13, 1, x + 6.0, 0.0)
     dummy_r = block.mos("nmos", 0.4, 0.13, 2, x + 7.5, 0.0)
     for d in (dummy_l, dummy_r):
-        box = bar(d, [0, 1], +1, edge=1.0)
+        box = gate_bar(block, d, +1, [0, 1], edge=1.0)
         extend(block, d, [0, 1, 2], y_rail[1])
         link(box, d, 0)
-    b1 = bar(c1b, [0, 1], +1, edge=1.0)
-    bar(c1a, [0, 1], +1, edge=1.0)
-    b2 = bar(c2, [0], +1, edge=1.0)
+    b1 = gate_bar(block, c1b, +1, [0, 1], edge=1.0)
+    gate_bar(block, c1a, +1, [0, 1], edge=1.0)
+    b2 = gate_bar(block, c2, +1, [0], edge=1.0)
     link((b1[0], b1[1], b2[2], b1[3]), c2, 1)  # C2 a diode; one gate bar for the three
     extend(block, c1b, [0, 2], y_rail[1])
     riser("m", c1b.centre(1), pad_y(c1b, True))
@@ -126,7 +106,7 @@ def draw():
     switches = [(block.mos("nmos", w, 0.13, 1, 78.5 + 1.6 * i, 0.0), net)
                 for i, (w, net) in enumerate(((1, "ibias"), (0.5, "vbn"), (0.5, "vcas")))]
     for s, net in switches:
-        box = bar(s, [0], +1, edge=1.0)
+        box = gate_bar(block, s, +1, [0], edge=1.0)
         extend(block, s, [0], y_rail[1])
         riser(net, s.centre(1), pad_y(s, True))
     block.rect(METAL1, switches[0][0].x0 + 0.2, box[1], box[2] + 1.0, box[3])
@@ -151,9 +131,9 @@ def draw():
         block.via(VIA1, pf.centre(3 + 2 * k), y_pr if kind == "r" else y_cb)
     extend(block, pf, [0, 1] + list(range(2, 33, 2)) + [33, 34], y_vdd[0])
     for gates in ((0, 1), (32, 33)):  # dummies: gates on vdd
-        box = bar(pf, list(gates), +1)
+        box = gate_bar(block, pf, +1, list(gates))
         block.rect(METAL1, box[0], box[1], box[2], y_vdd[0])
-    box = bar(pf, list(range(2, 32)), -1)
+    box = gate_bar(block, pf, -1, list(range(2, 32)))
     block.rect(METAL2, pf.x0, y_cb - 0.3, pf.x1, y_cb + 0.3)
     block.rect(METAL2, pf.x0, y_pr - 0.3, pf.x1, y_pr + 0.3)
     riser("cb", pf.centre(12), y_cb, from_m1=False)
@@ -167,15 +147,15 @@ def draw():
     xdp = block.mos("pmos", 0.5, 0.13, 1, 88.1, yp)
     for dev in (xbp, xlc, xd3, xdp):
         extend(block, dev, [0], y_vdd[0])
-    box = bar(xbp, [0], -1)
+    box = gate_bar(block, xbp, -1, [0])
     link(box, xbp, 1)
     riser("pd", xbp.centre(1), pad_y(xbp, False))
-    box = bar(xlc, [0], -1)
+    box = gate_bar(block, xlc, -1, [0])
     block.rect(METAL1, xlc.x0 - 0.75, box[1], box[2], box[3])
     riser("vbp", xlc.x0 - 0.45, mid(box), across=True)
     riser("la", xlc.centre(1), pad_y(xlc, False))
-    bar(xd3, [0], -1)
-    box = bar(xdp, [0], -1)
+    gate_bar(block, xd3, -1, [0])
+    box = gate_bar(block, xdp, -1, [0])
     block.rect(METAL1, xd3.x0 + 0.2, box[1], box[2] + 1.0, box[3])
     riser("en", box[2] + 0.75, mid(box))
     riser("vbp", xd3.centre(1), pad_y(xd3, False))
@@ -187,7 +167,7 @@ def draw():
     block.label(METAL1, "vdd", -1.6, y_vdd[0], -1.0, y_vdd[1])
     cm = block.mos("pmos", 1600, 0.5, 40, 0.0, y_vdd[1] + 0.6)
     extend(block, cm, range(len(cm.strips)), y_vdd[1])
-    cm_bar = bar(cm, list(range(40)), +1)
+    cm_bar = gate_bar(block, cm, +1, list(range(40)))
     for x in (-1.6, cm.x1 + 0.6):  # well ties up both sides, for LU.a
         block.rect(ACTIV, x, y_vdd[0], x + 1.0, cm.y1)
         block.rect(METAL1, x, y_vdd[0], x + 1.0, cm.y1)

@@ -171,13 +171,17 @@ class Mos:
         return list(range(1, len(self.strips), 2))
 
 
-def gate_bar(block, mos, side):
-    """Poly bar over every finger end on one side (+1 top, -1 bottom), contacted under a Metal1 bar.
+def gate_bar(block, mos, side, gates=None, edge=None):
+    """Poly bar over the chosen finger ends (default all) on one side (+1 top, -1 bottom), contacted
+    under a Metal1 bar; a bar raised above the device (edge) takes the gates' poly up to it.
 
     Returns the Metal1 bar as (x0, y0, x1, y1)."""
-    edge = mos.y1 if side > 0 else mos.y0
-    centres = [(a + b) / 2 for a, b in mos.gates]
+    gates = range(len(mos.gates)) if gates is None else gates
+    edge = (mos.y1 if side > 0 else mos.y0) if edge is None else edge
+    centres = [sum(mos.gates[k]) / 2 for k in gates]
     x0, x1 = centres[0] - 0.15, centres[-1] + 0.15
+    for k in gates if side > 0 and edge > mos.y1 else ():
+        block.rect(GATPOLY, mos.gates[k][0], mos.y1, mos.gates[k][1], edge + 0.12)
     block.rect(GATPOLY, x0, edge + side * 0.10, x1, edge + side * 0.48)
     for cx in centres:
         block.rect(CONT, cx - 0.08, edge + side * 0.25, cx + 0.08, edge + side * 0.41)
@@ -187,10 +191,12 @@ def gate_bar(block, mos, side):
 
 
 def extend(block, mos, strips, y):
-    """Carry the chosen source/drain strips in Metal1 from the device edge to y."""
+    """Carry the chosen source/drain strips in Metal1 from the device's middle to y.
+
+    From the middle, since the strips of fingers under about 0.3 um start 20 nm inside the edge."""
     for k in strips:
         a, b = mos.strips[k]
-        block.rect(METAL1, a, mos.y0 if y < mos.y0 else mos.y1, b, y)
+        block.rect(METAL1, a, (mos.y0 + mos.y1) / 2, b, y)
 
 
 def tap_strips(block, mos, strips, y):
@@ -208,6 +214,22 @@ def resistor(block, kind, w, l, x, y):
     heads = sorted((p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == METAL1),
                    key=lambda box: box[0][1])
     return [(x + a[0], y + a[1], x + b[0], y + b[1]) for a, b in heads]
+
+
+def join_ends(block, columns, xs, width, y_heads):
+    """Metal1 joins between neighbouring resistor units whose ends share a net.
+
+    columns: (net at the top end, net at the bottom end) of each unit, left to right; xs: the
+    units' left edges; y_heads: the heights of the top and the bottom heads."""
+    for side, y_head in enumerate(y_heads):
+        i = 0
+        while i < len(columns):
+            j = i
+            while j + 1 < len(columns) and columns[j + 1][side] == columns[i][side]:
+                j += 1
+            if j > i:
+                block.rect(METAL1, xs[i] + 0.02, y_head - 0.15, xs[j] + width - 0.02, y_head + 0.15)
+            i = j + 1
 
 
 def render(gds, png, width):

@@ -5,7 +5,7 @@ Run: python3 layout/replica_rf.py --out build/gds [--png doc]
 """
 import kit
 from kit import (EXTBLOCK, METAL1, METAL2, METAL3, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4,
-                 Block, snap)
+                 Block, join_ends, snap)
 
 
 def draw():
@@ -56,15 +56,7 @@ def draw():
         for x in xs:
             block.place(unit, x, y0)
             block.rect(EXTBLOCK, x - 0.2, y0, x + w + 0.2, y0 + length)  # so that Magic extracts rppd
-        for side, y_head in ((0, y_top_head), (1, y0 + y_bottom_head)):
-            i = 0
-            while i < len(columns):
-                j = i
-                while j + 1 < len(columns) and columns[j + 1][side] == columns[i][side]:
-                    j += 1
-                if j > i:
-                    block.rect(METAL1, xs[i] + 0.02, y_head - 0.15, xs[j] + w - 0.02, y_head + 0.15)
-                i = j + 1
+        join_ends(block, columns, xs, w, (y_top_head, y0 + y_bottom_head))
         centre = [x + w / 2 for x in xs]
         for i, (top, bottom) in enumerate(columns):
             if top == "vss":  # dummy: both heads to the tie, the top one down its outer side

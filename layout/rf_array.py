@@ -5,7 +5,7 @@ Run: python3 layout/rf_array.py --out build/gds [--png doc]
 """
 import kit
 from kit import (EXTBLOCK, METAL1, METAL2, METAL3, METAL5, NWELL, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4,
-                 Block, extend, gate_bar, snap)
+                 Block, extend, gate_bar, join_ends, snap)
 
 
 def draw():
@@ -55,16 +55,7 @@ def draw():
     def stub(i, y_from, y_to, half=0.13):
         block.rect(METAL1, centre[i] - half, y_from, centre[i] + half, y_to)
 
-    # Joins between neighbours at each end
-    for side, y_head in ((0, y_top_head), (1, y_bottom_head)):
-        i = 0
-        while i < len(COLUMNS):
-            j = i
-            while j + 1 < len(COLUMNS) and COLUMNS[j + 1][side] == COLUMNS[i][side]:
-                j += 1
-            if j > i:
-                block.rect(METAL1, xs[i] + 0.02, y_head - 0.15, xs[j] + w - 0.02, y_head + 0.15)
-            i = j + 1
+    join_ends(block, COLUMNS, xs, w, (y_top_head, y_bottom_head))
 
     # Ends onto the tracks, the switches and the substrate tie
     s_column = {}
