@@ -14,14 +14,14 @@ XWIRING in out outb inr outr vbp vcas vbn vss core_wiring
 * core_wiring: metal between the blocks, which no block's extraction holds
 * Half perimeter of each net's ports and pins in the floor plan, at 0.1 fF/um (layout/floor_plan.py,
 * table in the README). in and out leave on the macro's right edge; vbp, vcas and vbn climb from
-* the core to the bias block above the offset loop.
+* the core to the bias block above the offset loop, and outb crosses the loop to its sense input.
 .subckt core_wiring in out outb inr outr vbp vcas vbn vss
-XCIN in vss cparasitic c=8.5f
+XCIN in vss cparasitic c=10.1f
 XCOUT out vss cparasitic c=6.2f
-XCOUTB outb vss cparasitic c=31.9f
-XCINR inr vss cparasitic c=11.3f
-XCOUTR outr vss cparasitic c=8.7f
-XCVBP vbp vss cparasitic c=34.7f
-XCVCAS vcas vss cparasitic c=34.2f
-XCVBN vbn vss cparasitic c=41.7f
+XCOUTB outb vss cparasitic c=19.4f
+XCINR inr vss cparasitic c=8.6f
+XCOUTR outr vss cparasitic c=12.6f
+XCVBP vbp vss cparasitic c=19.4f
+XCVCAS vcas vss cparasitic c=19.0f
+XCVBN vbn vss cparasitic c=27.0f
 .ends core_wiring

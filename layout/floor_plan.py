@@ -21,12 +21,12 @@ import kit
 # lower-left corner of each block in um, and its rotation in degrees. The core's column stands at
 # the loop's signal pins (its right edge); the bias block, whose nets are DC, sits above the loop.
 PLACES = {
-    "offset_loop": (0.0, 4.0, 0),
-    "replica_rf": (160.0, 20.0, 0),
-    "offset_dac": (160.0, 84.0, 180),   # in and inr face tia_stages
-    "tia_stages": (160.0, 92.0, 0),
-    "rf_array": (160.0, 112.0, 0),
-    "bias_mirror": (0.0, 272.0, 0),
+    "offset_loop": (0.0, 0.0, 0),
+    "replica_rf": (121.0, 22.0, 0),     # inr and outr between the loop's and the stages'
+    "offset_dac": (121.0, 88.0, 180),   # in and inr face tia_stages
+    "tia_stages": (121.0, 96.5, 0),     # out level with the loop's out
+    "rf_array": (121.0, 116.6, 0),
+    "bias_mirror": (0.0, 163.0, 0),
 }
 MARGIN = 5.0
 # Metal2 or Metal3 of 0.5 um over substrate with both fringes, fF/um
