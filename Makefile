@@ -69,15 +69,21 @@ check: $(PACKAGES) test signoff
 test: $(PACKAGES) $(DECODER)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once: the blocks' own are short and mostly on one thread, so they run
+# beside the macro's, each in its own build/signoff/NAME; each log is printed whole once all end.
 signoff: $(PACKAGES) $(DECODER) $(MODEL) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending || true
-	@for config in $(CONFIGS); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
-	  test $$status -eq 0 || exit $$status; \
-	done
+	@runs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	failed=0; for run in $$runs; do \
+	  wait $${run%%:*} || failed=1; \
+	  cat build/signoff-$${run#*:}.log; \
+	  tail -n 1 build/signoff-$${run#*:}.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || failed=1; \
+	done; \
+	exit $$failed
 
 # the datasheet's plots in doc/, from the last signoff run of signoff/postdiode_tia.toml
 plots: $(PACKAGES)

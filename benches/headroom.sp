@@ -17,14 +17,14 @@ xcopy copydrain copygate 0 0 sg13_lv_nmos w=34u l=0.13u ng=16
 * (each copy draws its own mismatch, so in a sample these read the die only roughly)
 efeed feeddrain 0 xdut.xbias.cb 0 1
 efeedgate feedgate 0 xdut.xbias.pr 0 1
-xfeed feeddrain feedgate vdd vdd sg13_lv_pmos w=176u l=2u ng=22
+xfeed feeddrain feedgate vdd vdd sg13_lv_pmos w=176u l=2u ng=11
 ereference referencenode 0 xdut.xbias.pd 0 1
 xreference referencenode referencenode vdd vdd sg13_lv_pmos w=5u l=0.2u
 ecopyload loadcopy 0 xdut.xbias.la 0 1
 ecopyloadgate loadgate 0 xdut.vbp 0 1
 xloadcopy loadcopy loadgate vdd vdd sg13_lv_pmos w=2.5u l=0.2u
 efeedreference feedreference 0 xdut.xbias.pr 0 1
-xfeedreference feedreference feedreference vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+xfeedreference feedreference feedreference vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 
 .control
 set num_threads=1

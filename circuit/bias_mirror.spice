@@ -42,10 +42,11 @@ XMA la la vss vss sg13_lv_nmos w=12u l=4u ng=3
 * holds the copy's drain 0.2 V below the output; long for matching
 XMAN pr la vss vss sg13_lv_nmos w=4u l=4u
 * a third of the diode, 12 uA
-XMPR pr pr vdd vdd sg13_lv_pmos w=64u l=2u ng=8
+XMPR pr pr vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 * feed reference, 0.37 uA per square, gm/ID 16 at tt
-XMPF cb pr vdd vdd sg13_lv_pmos w=176u l=2u ng=22
-* feed, 22 fingers to 8, 32 uA
+XMPF cb pr vdd vdd sg13_lv_pmos w=176u l=2u ng=11
+* feed, 11 fingers to 4, 32 uA. 16 um fingers for fewer device instances in the extracted
+* macro; W/L sets the current, at 2 um long.
 XMDP pr en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMC2 cb cb x vss sg13_lv_nmos w=1u l=0.13u
 * cascode's length at 1.5 times its current density; the extra 30 to 40 mV of Vgs is part of the margin

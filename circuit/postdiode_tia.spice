@@ -21,7 +21,7 @@ XCOUT out vss cparasitic c=6.2f
 XCOUTB outb vss cparasitic c=19.4f
 XCINR inr vss cparasitic c=8.6f
 XCOUTR outr vss cparasitic c=12.6f
-XCVBP vbp vss cparasitic c=19.4f
-XCVCAS vcas vss cparasitic c=19.0f
-XCVBN vbn vss cparasitic c=27.0f
+XCVBP vbp vss cparasitic c=19.1f
+XCVCAS vcas vss cparasitic c=19.3f
+XCVBN vbn vss cparasitic c=27.7f
 .ends core_wiring

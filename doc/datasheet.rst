@@ -585,12 +585,60 @@ Parameters and bandwidths at the trimmed code, nominal devices (``model`` bench 
 the transistors at codes 0, the trimmed code and 15, the model's bandwidth lies within -0.4 and +3.2% of
 the transistors' at every corner and crossing, and its integrated noise within -4.3 and +0.1%.
 
-Drawn core
-----------
+Layout
+------
 
-.. image:: datasheet_core.png
-   :alt: tia_stages and rf_array as drawn
+.. image:: floor_plan.png
+   :alt: the six drawn blocks in the macro's outline
 
-tia_stages (24.2 um x 18.1 um, left) and rf_array (31.8 um x 28.8 um, right) from ``make layout``; both
-pass the kit's DRC and LVS in their own configurations (signoff/tia_stages.toml, signoff/rf_array.toml)
-in the same CI run.
+The six analog blocks as drawn (``make layout``), placed by layout/floor_plan.py in an outline of
+169.0 um x 249.0 um (42083 um2): the offset loop on the left with its signal pins on its right edge,
+the core's column against them (from the bottom replica_rf, offset_dac, tia_stages, rf_array) and the
+bias block above the loop; the decoder's kit cells take a strip along the top. `in`, `out` and `outb`
+leave on the right edge. Each block passes the kit's DRC deck and LVS in its own configuration
+(signoff/CELL.toml, ``signoff run`` on commit 831447f, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 12 14 38
+
+   * - Block
+     - Size
+     - Area
+     - Wiring
+     - Own row: worst against its limit
+   * - tia_stages
+     - 24.2 um x 18.1 um
+     - 439 um2
+     - 63.0 fF
+     - open-loop gain 17.5 at ss_cold (at least 13)
+   * - rf_array
+     - 31.8 um x 29.2 um
+     - 927 um2
+     - 50.3 fF
+     - switch drift 0.07% at ss_cold (at most 0.5%)
+   * - replica_rf
+     - 38.0 um x 63.1 um
+     - 2400 um2
+     - 56.5 fF
+     - low-pass corner 1.11 to 1.62 MHz (0.8 to 2.0 MHz)
+   * - offset_dac
+     - 37.6 um x 6.4 um
+     - 242 um2
+     - 21.2 fF
+     - smallest step 0.69 of the mean step, ss_cold sample 13 (at least 0.5)
+   * - bias_mirror
+     - 92.4 um x 69.2 um
+     - 6397 um2
+     - 430.6 fF
+     - load current 10.7% from 1 mA, ff_hot sample 9 (at most 15%)
+   * - offset_loop
+     - 119.2 um x 158.6 um
+     - 18906 um2
+     - 1441.2 fF
+     - local loop's phase margin 68.5 deg at ff_hot (at least 60 deg)
+
+The metal between blocks is in no extraction; circuit/postdiode_tia.spice carries it as estimated
+loads from the floor plan: 10.1 fF on `in`, 6.2 fF on `out`, 19.4 fF on `outb`, 8.6 fF on `inr`,
+12.6 fF on `outr`, 19.4, 19.0 and 27.0 fF on vbp, vcas and vbn. Pictures of each block are in doc/
+(CELL_layout.png) and in the README.

@@ -8,8 +8,10 @@ from kit import (ACTIV, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1
                  VIA3, VIA4, Block, extend, gate_bar, resistor)
 
 # Channel tracks in Metal2 between the NMOS and PMOS rows, bottom to top; no filtered
-# bias beside its own unfiltered source (vbn and ibias, vcas and cb, vbp and pd)
-TRACKS = ["ibias", "enb", "m", "x", "vbn", "vcas", "pd", "la", "pr", "en", "cb", "vbp"]
+# bias beside its own unfiltered source (vbn and ibias, vcas and cb, vbp and pd), and vbp
+# between vbn and vcas. The switched en and enb run below the vss rail, off the channel.
+TRACKS = ["ibias", "m", "x", "pd", "vbn", "vbp", "vcas", "la", "pr", "cb"]
+SWITCHED = {"enb": -2.05, "en": -2.85}
 PORTS = ["ibias", "en", "enb", "vbp", "vcas", "vbn"]
 
 
@@ -110,35 +112,43 @@ def draw():
         extend(block, s, [0], y_rail[1])
         riser(net, s.centre(1), pad_y(s, True))
     block.rect(METAL1, switches[0][0].x0 + 0.2, box[1], box[2] + 1.0, box[3])
-    riser("enb", box[2] + 0.75, mid(box))
+    riser("enb", box[2] + 0.75, mid(box))  # down to its track below the rail
 
     block.ptap(-1.5, -1.10, x_right, -0.60)
     block.rect(METAL1, -1.5, y_rail[0], x_right, y_rail[1])
+    block.rect(METAL2, -1.5, y_rail[0], x_right, y_rail[1])  # shields enb's track from the row
+    y = sum(y_rail) / 2
+    for x in range(-1, int(x_right), 4):
+        block.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     block.label(METAL1, "vss", -1.5, y_rail[0], -0.9, y_rail[1])
 
     # PMOS row above the channel: gates at the bottom, sources to the vdd rail above
     y_channel = 5.6
-    track = {net: y_channel + 0.8 * i for i, net in enumerate(TRACKS)}
-    yp = 15.8
-    y_vdd = (yp + 8.6, yp + 9.6)
+    track = {net: y_channel + 0.8 * i for i, net in enumerate(TRACKS)} | SWITCHED
+    yp = y_channel + 0.8 * len(TRACKS) + 0.6
+    finger = 16
+    y_vdd = (yp + finger + 0.6, yp + finger + 1.6)
 
-    # XMPR (r) and XMPF (f): one 34-finger device, two dummy fingers at each end,
-    # drains shared by finger pairs, 4 of the 15 on pr, placed symmetrically
-    pf = block.mos("pmos", 272, 2, 34, 0.0, yp)
+    # XMPR (r) and XMPF (f): one 15-finger device of 16 um fingers, drains shared by finger
+    # pairs, the last alone; 2 of the 8 drains on pr, near the middle. Its ends are a source
+    # and a drain, so the dummies (all on vdd) are two-finger devices of their own.
+    dummy_l = block.mos("pmos", 2 * finger, 2, 2, 0.0, yp)
+    pf = block.mos("pmos", 15 * finger, 2, 15, dummy_l.x1 + 0.3, yp)
+    dummy_r = block.mos("pmos", 2 * finger, 2, 2, pf.x1 + 0.3, yp)
     y_cb, y_pr = yp + 2.5, yp + 5.5
-    drains = "fffrffrfrffrfff"
-    for k, kind in enumerate(drains):
-        block.via(VIA1, pf.centre(3 + 2 * k), y_pr if kind == "r" else y_cb)
-    extend(block, pf, [0, 1] + list(range(2, 33, 2)) + [33, 34], y_vdd[0])
-    for gates in ((0, 1), (32, 33)):  # dummies: gates on vdd
-        box = gate_bar(block, pf, +1, list(gates))
+    for k, kind in enumerate("ffrfrfff"):
+        block.via(VIA1, pf.centre(1 + 2 * k), y_pr if kind == "r" else y_cb)
+    extend(block, pf, pf.sources, y_vdd[0])
+    for d in (dummy_l, dummy_r):  # gates on vdd
+        extend(block, d, [0, 1, 2], y_vdd[0])
+        box = gate_bar(block, d, +1)
         block.rect(METAL1, box[0], box[1], box[2], y_vdd[0])
-    box = gate_bar(block, pf, -1, list(range(2, 32)))
+    box = gate_bar(block, pf, -1)
     block.rect(METAL2, pf.x0, y_cb - 0.3, pf.x1, y_cb + 0.3)
     block.rect(METAL2, pf.x0, y_pr - 0.3, pf.x1, y_pr + 0.3)
-    riser("cb", pf.centre(12), y_cb, from_m1=False)
-    riser("pr", pf.centre(20), y_pr, from_m1=False)
-    riser("pr", sum(pf.gates[16]) / 2, mid(box))
+    riser("cb", pf.centre(6), y_cb, from_m1=False)
+    riser("pr", pf.centre(10), y_pr, from_m1=False)
+    riser("pr", sum(pf.gates[7]) / 2, mid(box))
 
     # XMBP, the PMOS diode (one load finger); XMLC, the load copy; XMD3 and XMDP on en
     xbp = block.mos("pmos", 5, 0.2, 1, 82.6, yp)
@@ -156,8 +166,8 @@ def draw():
     riser("la", xlc.centre(1), pad_y(xlc, False))
     gate_bar(block, xd3, -1, [0])
     box = gate_bar(block, xdp, -1, [0])
-    block.rect(METAL1, xd3.x0 + 0.2, box[1], box[2] + 1.0, box[3])
-    riser("en", box[2] + 0.75, mid(box))
+    block.rect(METAL1, xd3.x0 + 0.2, box[1], x_right - 0.4, box[3])
+    riser("en", x_right - 0.6, mid(box))  # down the right edge to its track below the rail
     riser("vbp", xd3.centre(1), pad_y(xd3, False))
     riser("pr", xdp.centre(1), pad_y(xdp, False))
 
@@ -219,7 +229,7 @@ def draw():
         block.rect(METAL4, x - 0.15, y_rail[0], x + 0.15, y + 0.3)
 
     # Channel: risers in Metal3, drops in Metal4, tracks in Metal2
-    reach = {net: [] for net in TRACKS}
+    reach = {net: [] for net in track}
     for net, x, y, across in risers:
         t = track[net]
         block.rect(METAL3, x - 0.13, min(y, t), x + 0.13, max(y, t))
@@ -235,7 +245,7 @@ def draw():
     for (xa, ya0, ya1, ha), (xb, yb0, yb1, hb) in ((a, b) for i, a in enumerate(m3_pads) for b in m3_pads[i + 1:]):
         if abs(xa - xb) < ha + hb + 0.21 and ya0 < yb1 + 0.21 and yb0 < ya1 + 0.21:
             raise SystemExit(f"Metal3 too close: x {xa:.2f} and {xb:.2f}")
-    for net in TRACKS:
+    for net in track:
         t = track[net]
         x0 = -1.5 if net in PORTS else min(reach[net]) - 0.3
         block.rect(METAL2, x0, t - 0.25, max(reach[net]) + 0.3, t + 0.25)

@@ -5,9 +5,12 @@ a cell of its own; gdstk places them and draws the taps, straps and labels. Each
 script (layout/CELL.py) has a draw() that returns its Block, and ends in run(draw).
 """
 import argparse
+import atexit
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 import gdstk
 import klayout.db as kdb
@@ -50,6 +53,10 @@ def load_kit():
     sys.modules.setdefault("pya", kdb)
     sys.path.insert(0, str(klayout_python))
     sys.path.insert(0, str(klayout_python / "pycell4klayout-api/source/python"))
+    # The library writes and deletes fixed names in the temporary folder on import, so two layout
+    # scripts at once (the faults' builds) break each other: give this process a folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pycells_")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 

@@ -3,11 +3,12 @@
 
 Floor plan, bottom to top: the analog NMOS row, the logic row (NMOS and PMOS wells side by side),
 the analog PMOS row, the resistor row. Each MOS row has a channel above it with one Metal3 track for
-each of its nets, quiet nets nearest the row and the logic farthest; terminals rise to their tracks
-in Metal2. The resistors' ends and the capacitors' plates come down in Metal4 to the channel below
-them: the capacitors sit over the rows, the 3 pF pair over the resistors, vdd plates over the logic,
-the Miller capacitor over the follower and the amplifier's loads. Nets that reach more than one
-channel, and the slow ports, run on Metal4 spines at the left edge.
+each of its nets, quiet nets nearest the row, then vdd, vbn and vss, the logic farthest; terminals
+rise to their tracks in Metal2, vbn's from the middle of its long gates. The resistors' ends and
+the capacitors' plates come down in Metal4 to the channel below them: the capacitors sit over the
+rows, the 3 pF pair over the resistors, vdd plates over the logic, the Miller capacitor over the
+follower and the amplifier's loads. Nets that reach more than one channel, and the slow ports, run
+on Metal4 spines at the left edge, in the tracks' order.
 The TIA's nets out, in, inr and outr each end at one device at the right edge, which faces the
 TIA's core, on a short Metal2 stub with no track or spine: XRI1's head, and the drains of XMS, XPA
 and XMST, each alone in its well and clear of the capacitors. From the bottom: outr, inr, in, out.
@@ -75,14 +76,19 @@ PORTS = ["outb", "lon", "lonb", "vbn", "vdd", "vss"]  # on spines
 # nets whose wiring the loops feel: tracks and spines nearest the rows, the supplies between them and the logic
 QUIET = ["g", "e", "s", "x", "o1", "gz", "sense", "da", "outb"]
 LOGIC_NETS = ["hold", "run", "drive", "lon", "driveb", "open", "openb", "rd", "od", "t", "nd", "no", "td", "lonb"]
+SHIELDED = ["vdd", "vbn", "vss"]  # the bias line, shared with the offset DAC, between the supplies
 TRACK, SPINE, GAP, R_PITCH = 0.9, 0.7, 1.8, 1.4  # Metal3 track, Metal4 spine, device and resistor pitches
 STUB = 1.2  # port stub past a device's edge
 RIGHT = 97.5  # the stubs' ends: the resistor row and XRI1
 
 
 def rank(net):
-    """Quiet nets first, then the supplies, the rest, the logic last."""
-    return (0, QUIET.index(net)) if net in QUIET else (1 if net in ("vss", "vdd") else 3 if net in LOGIC_NETS else 2, net)
+    """Quiet nets first, then vbn between the supplies, the rest, the logic last."""
+    if net in QUIET:
+        return (0, QUIET.index(net))
+    if net in SHIELDED:
+        return (1, SHIELDED.index(net))
+    return (3 if net in LOGIC_NETS else 2, net)
 
 
 def draw():
@@ -126,8 +132,11 @@ def draw():
             block.rect(METAL2, drains[0] - 0.13, ym - 0.3, drains[-1] + 0.13, ym + 0.3)
             pin(d, drains[0], ym, via=False)
         bar = gate_bar(block, m, +1)
-        block.rect(METAL1, bar[2] - 0.01, bar[1], m.x1 + 0.58, bar[3])
-        pin(g, m.x1 + 0.45, (bar[1] + bar[3]) / 2)
+        if g == "vbn":  # up from the gate's middle, a micron or more from the drain's rise
+            pin(g, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+        else:
+            block.rect(METAL1, bar[2] - 0.01, bar[1], m.x1 + 0.58, bar[3])
+            pin(g, m.x1 + 0.45, (bar[1] + bar[3]) / 2)
         return m, {d, g, s} - {None}
 
     def well(tap, x0, x1, y0, top):

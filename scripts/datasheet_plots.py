@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-"""The datasheet's five plots, from the run folders of `signoff run signoff/postdiode_tia.toml`.
+"""The datasheet's four plots, from the run folders of `signoff run signoff/postdiode_tia.toml`.
 
 Transimpedance and input noise density come from the model bench's transistor and model curves
 (nominal devices, trimmed code) at the five locked corners, the eye from the function bench at the
 corner or crossing with the smallest opening, the offset loop's range from the loop bench's nominal
-runs at tt and ss_cold, and the core from the drawn cells in build/gds.
+runs at tt and ss_cold. The pictures of the layout come from the layout scripts and
+layout/floor_plan.py.
 """
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -149,36 +148,9 @@ def loop_plot(run, out):
     save(fig, out / "datasheet_loop_range.png")
 
 
-def core_plot(gds, out):
-    """Both drawn cells side by side, as KLayout renders them in the kit's layer colours."""
-    sys.path.insert(0, str(ROOT / "layout"))
-    import kit
-
-    pictures = []
-    with tempfile.TemporaryDirectory() as folder:
-        for cell in ("tia_stages", "rf_array"):
-            path = Path(gds) / f"{cell}.gds"
-            if not path.is_file():
-                sys.exit(f"{path}: missing; run make layout first")
-            png = Path(folder) / f"{cell}.png"
-            kit.render(path, png, 480)
-            pictures.append(plt.imread(png)[..., :3])
-    height = max(picture.shape[0] for picture in pictures)
-    gap = np.ones((height, 16, 3))
-    padded = [np.vstack([picture, np.ones((height - picture.shape[0], picture.shape[1], 3))])
-              for picture in pictures]
-    path = out / "datasheet_core.png"
-    # saved pixel for pixel: resampling the layout would multiply its colours and its size
-    plt.imsave(path, np.hstack([padded[0], gap, padded[1]]))
-    if path.stat().st_size > LIMIT_BYTES:
-        sys.exit(f"{path}: over {LIMIT_BYTES} bytes")
-    print(f"{path}: {path.stat().st_size} bytes")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/postdiode_tia", help="folder of the signoff run")
-    parser.add_argument("--gds", default="build/gds", help="folder of the drawn cells")
     parser.add_argument("--out", default="doc", help="folder for the plots")
     arguments = parser.parse_args()
     out = Path(arguments.out)
@@ -187,7 +159,6 @@ def main():
     noise_plot(arguments.run, out)
     eye_plot(arguments.run, out)
     loop_plot(arguments.run, out)
-    core_plot(arguments.gds, out)
 
 
 if __name__ == "__main__":

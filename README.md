@@ -30,7 +30,7 @@ one gate-source voltage in the dark. No follower sits in the loop, because two g
 fit under 1.08 V at ss and -40 C. M1's Cgs + Cgd is about 50 fF, a fifth of the 250 fF of photodiode and
 stray (doc/abidi_sweep.rst). A replica at half width and half current, with a 125 fF dummy input and
 the same feedback resistance, gives `outb` the same operating point; its low-pass keeps the replica's
-wideband noise out of the signal band. The offset DAC sinks 2.1 uA steps from either input.
+wideband noise out of the signal band. The offset DAC sinks steps of about 1.9 uA at tt from either input.
 
 In the dark `out` equals `outb`. Photocurrent drawn out of `in` raises `out` above that dark level by
 Iph times Zt, so the CML pair sees a unipolar signal whose mean it must remove; the post-amplifier does
@@ -153,24 +153,51 @@ supply cycle shortens the hold.
 
 ## Layout
 
-tia_stages and rf_array are drawn by `layout/draw_core.py` from the kit's PCells and pass the kit's DRC
-deck and LVS (signoff/tia_stages.toml and signoff/rf_array.toml, kind analog). The input devices of the
-signal and replica stages share one common-centroid row, dummy A B A A B A dummy, with A a quarter of
-M1 and B a half of the replica's input device; the cascodes and loads sit above it. The array's rppd
-units run in one direction with a dummy at each end, and its PMOS switches sit at the input end.
+Every analog block is drawn by a short script in layout/ from the kit's PCells (`make layout`; what the
+scripts share, the PCell call, resistor units, gate bars, labels and the picture, is layout/kit.py) and
+passes the kit's DRC deck and LVS in a configuration of its own, kind analog, at tt, ss_cold and
+ff_hot, with one row on that block alone. Every bench of signoff/postdiode_tia.toml runs the six blocks
+as Magic's extraction (capacitance); the decoder runs as the kit's cells and the CML pair as the bench's
+schematic. Figures from `signoff run` of each block's configuration on commit 831447f (2026-12-24).
 
-| Cell | Size | Extracted wiring | On in | On out |
-|---|---|---|---|---|
-| tia_stages | 24.2 um x 18.1 um | 63.0 fF | 7.2 fF | 17.0 fF |
-| rf_array | 31.8 um x 28.8 um | 49.5 fF | 10.9 fF | 7.8 fF |
+| Block | Size | Area | Extracted wiring | Matching | Own row, limit | Worst |
+|---|---|---|---|---|---|---|
+| tia_stages | 24.2 um x 18.1 um | 439 um2 | 63.0 fF | M1 and the replica's input in one row, dummy A B A A B A dummy | open-loop gain, at least 13 | 17.5 at ss_cold |
+| rf_array | 31.8 um x 29.2 um | 927 um2 | 50.3 fF | rppd units of one width in one direction, a dummy at each end | switch drift at codes 0, 7, 15, at most 0.5% | 0.07% at ss_cold |
+| replica_rf | 38.0 um x 63.1 um | 2400 um2 | 56.5 fF | rppd units of rf_array's width, direction and pitch | low-pass corner, 0.8 to 2.0 MHz | 1.11 MHz at ss_cold, 1.62 MHz at ff_hot |
+| offset_dac | 37.6 um x 6.4 um | 242 um2 | 21.2 fF | the seven unit sinks in one common-centroid row, D 2 1 2 0 2 1 2 D | smallest step over the mean step, at least 0.5 (20 samples) | 0.69 at ss_cold sample 13 |
+| bias_mirror | 92.4 um x 69.2 um | 6397 um2 | 430.6 fF | each mirror pair interdigitated with dummies at its ends | load current from vbp within 15% of 1 mA (20 samples) | 10.7% at ff_hot sample 9 |
+| offset_loop | 119.2 um x 158.6 um | 18906 um2 | 1441.2 fF | sense pair common-centroid, D A B B A D; resistors as rows of units | local loop's phase margin at 0 and 500 uA, at least 60 deg | 68.5 deg at ff_hot |
 
-The metal between the cells is in neither extraction, so `core_wiring` keeps it (6 fF on in, 8 fF on
-out, 3 fF on inr and outr, from the floor plan). The `node_capacitance` bench at tt reads 354.3 fF on in
-and 175.1 fF on out with the cells' schematics, and 371.1 fF and 198.4 fF with them extracted; the rise
-matches the cells' own wiring on those nets. The damping capacitor was set again on the extracted core.
+The offset loop's `out`, `in`, `inr` and `outr` leave its right edge as short stubs at their devices
+(0.3, 4.4, 0.7 and 1.4 fF of wiring), facing the core; `out` meets only the first 125 kOhm unit of the
+integrator's resistor, which hides the switch and its wiring above about 20 MHz
+(doc/failures/offset_loop_signal_pins.rst). The bias mirror's 10 pF MOS capacitor is drawn as 40
+fingers of 40 um rather than 320 of 5 um, for 40 device instances in every simulation instead of 320.
+The planted layout faults are the input array's left dummy drawn as a signal unit
+(tests/faults/dummy_joined_to_input.patch) and one unit of the DAC's bit 2 left out
+(tests/faults/dac_unit_left_out.patch); each block's LVS catches its own.
 
-![tia_stages](doc/tia_stages_layout.png)
-![rf_array](doc/rf_array_layout.png)
+The floor plan (`make floor-plan`, layout/floor_plan.py, which places the drawn cells without wiring)
+puts the core's column against the loop's signal edge and the bias block, whose nets are DC, above the
+loop; `in`, `out` and `outb` leave on the right edge, toward the photodiode's pad and the
+post-amplifier. The decoder's 279 um2 of kit cells take a strip along the top at half density. The
+macro's outline is 169.0 um x 249.0 um (42083 um2). The metal between blocks is in no extraction, so
+`core_wiring` in circuit/postdiode_tia.spice holds it, from the half perimeter of each net's ports at
+0.1 fF/um:
+
+| Net | in | out | outb | inr | outr | vbp | vcas | vbn |
+|---|---|---|---|---|---|---|---|---|
+| Length | 101 um | 62 um | 194 um | 86 um | 126 um | 194 um | 190 um | 270 um |
+| Load | 10.1 fF | 6.2 fF | 19.4 fF | 8.6 fF | 12.6 fF | 19.4 fF | 19.0 fF | 27.0 fF |
+
+![floor plan](doc/floor_plan.png)
+
+| | |
+|---|---|
+| ![tia_stages](doc/tia_stages_layout.png) | ![rf_array](doc/rf_array_layout.png) |
+| ![replica_rf](doc/replica_rf_layout.png) | ![offset_dac](doc/offset_dac_layout.png) |
+| ![bias_mirror](doc/bias_mirror_layout.png) | ![offset_loop](doc/offset_loop_layout.png) |
 
 ## Pins
 
@@ -232,8 +259,9 @@ PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/postdiode_tia.toml enable --c
 | `make check` | runs the tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
 | `make test` | the tests alone (pytest) |
 | `make packages` | build/venv with the packages of requirements.txt |
-| `make layout` | draws tia_stages and rf_array into build/gds (kit PCells through KLayout, gdstk) |
-| `make layout-png` | the pictures of both drawn cells in doc/ |
+| `make layout` | draws the six analog blocks into build/gds (kit PCells through KLayout, gdstk) |
+| `make layout-png` | the pictures of the drawn blocks in doc/ |
+| `make floor-plan` | places the drawn blocks in the macro's outline, prints the areas and the nets' estimated loads, and draws doc/floor_plan.png |
 | `make sweep` | the input-device size sweep at tt, with its table |
 | `make noise-table` | doc/noise_contributions.rst, the noise of each block at tt, 27 C and 85 C |
 | `make model` | compiles model/postdiode_tia.va with OpenVAF into build/model |
@@ -247,13 +275,13 @@ PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/postdiode_tia.toml enable --c
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block; postdiode_tia.spice only connects them |
-| layout/ | draw_core.py, the floor plan of tia_stages and rf_array |
+| layout/ | one script a drawn block, kit.py (what they share) and floor_plan.py |
 | rtl/ | trim_decoder.sv |
 | model/ | postdiode_tia.va, the Verilog-A model for system runs |
 | flow/ | the trim decoder's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks and the command benches (trim, function, sweep, model, logic, flow), photodiode and bond model |
 | tia/ | trim procedure, ngspice session, measurements |
-| scripts/ | decoder mapping to kit cells, device tables, layout pictures, sweep, noise and sensitivity records, datasheet plots |
+| scripts/ | decoder mapping to kit cells, device tables, sweep, noise and sensitivity records, datasheet plots |
 | signoff/ | configuration, the specification's locked limits, pending list |
 | tests/ | pytest cases; tests/cases holds the project's own test inputs, tests/faults the planted faults |
 | doc/ | datasheet, design review, design failures, crossings, sweep, noise and sensitivity records, tool notes |
