@@ -12,8 +12,9 @@ EDGE = 1e-9
 # nanosecond response is not what these rows judge. Such steps damp the local loop's MHz mode:
 # the ripple row's 5 ns runs (loop_stability.py) look for it over the whole range.
 MAX_STEP = 100e-9
-# the wake-ups: the release's three steps have nanosecond edges
-WAKE_STEP = 50e-9
+# the wake-ups: the release's three steps have nanosecond edges; at 50 ns the release after the
+# supply ramp stopped on 'timestep too small' in 1 of 100 samples (ss_cold) with the macro extracted
+WAKE_STEP = 20e-9
 FIRST_STEP = 1e-6
 SEGMENT = 25e-6
 RAMP = 1e-6
