@@ -17,15 +17,16 @@ binary current DAC on either input trims the offset, a 4-bit code trims the gain
 decoder of kit cells gates every bias with `en`. Each die is trimmed once at 27 C and 1.2 V by the
 test floor's script (tia/trim.py) and then holds its codes over supply and temperature.
 
-The results table and the offset loop's section come from the ``signoff run signoff/postdiode_tia.toml``
-that ``.ci/run`` made in a fresh clone of commit bc27967 (2026-12-23), unless a row names another run;
-the noise contributions, sensitivity and model tables from the CI run of b8a67f2, before the loop was
-redesigned (the input noise with the loop off moved by 0.4 nA between the two). "Extracted"
-means tia_stages and rf_array simulated from their drawn and extracted layouts (capacitance), the
-other blocks as schematics with junction areas, and the metal between blocks as estimated wire loads.
-Rows with samples ran 20 fixed-seed mismatch samples at each corner they name. The plots are made
-by scripts/datasheet_plots.py (``make plots``) from the run of bc27967; CI makes them again from its own
-run.
+The results table, the offset loop's section, the model table and the plots come from the
+``signoff run signoff/postdiode_tia.toml`` that ``.ci/run`` made in a fresh clone of commit 3a36d70
+(2026-12-24), "the CI run" below, unless a row or sentence names another run. The noise contributions
+and the sensitivity figures come from their own make targets and the older run of b8a67f2, as their
+sections say. "Extracted macro" means all six analog blocks (tia_stages, rf_array, replica_rf,
+offset_dac, bias_mirror, offset_loop) simulated from their drawn and extracted layouts (capacitance),
+the decoder as the kit's cells, the CML pair as its schematic, and the metal between blocks as wire
+loads estimated from the floor plan (core_wiring in circuit/postdiode_tia.spice). Rows with samples ran
+20 fixed-seed mismatch samples at each corner they name. The plots are made by
+scripts/datasheet_plots.py (``make plots``) from the CI run; CI makes them again from its own run.
 
 Pins
 ----
@@ -97,8 +98,8 @@ nominal die trims to code 7 at tt, and every corner, crossing and sample of the 
      - 2005 Ohm
 
 The array resistances are from ``signoff sim signoff/postdiode_tia.toml rf_array_admittance --corner tt``
-(extracted array, 2026-12-23); the stage's finite loop gain makes Zt about 12% lower than the array's
-resistance.
+(extracted array, 2026-12-23); the stage's finite loop gain makes Zt about 11% lower than the array's
+resistance (1517 Ohm at code 7, tt, nominal devices, in the ``model`` bench of the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -124,155 +125,156 @@ Results
      - Run and source
    * - Transimpedance after trim
      - 63.0 to 64.0 dBOhm
-     - 63.33 to 63.77 dBOhm
-     - ss_cold sample 4, ff_hot sample 20
-     - ``trim``, extracted
+     - 63.354 to 63.755 dBOhm
+     - ss_cold sample 2, ff_hot sample 1
+     - ``trim``, extracted macro
    * - Transimpedance, crossings
      - 63.0 to 64.0 dBOhm
-     - 63.37 to 63.77 dBOhm
-     - ss_bcs_cold, ff_wcs_cold sample 12
-     - ``trim``, extracted
+     - 63.383 to 63.775 dBOhm
+     - ss_bcs_cold sample 14, ff_wcs_cold sample 3
+     - ``trim``, extracted macro
    * - Bandwidth with the bond
      - at least 1.5 GHz
-     - 1.675 GHz
-     - ss_hot sample 6
-     - ``trim``, extracted
+     - 1.654 GHz
+     - ss_hot sample 14
+     - ``trim``, extracted macro
    * - Bandwidth, crossings
      - at least 1.5 GHz
-     - 1.68 GHz
-     - ss_bcs_hot sample 6
-     - ``trim``, extracted
+     - 1.67 GHz
+     - ss_bcs_hot sample 4
+     - ``trim``, extracted macro
    * - Peaking with the bond
      - at most 1.5 dB
-     - 1.23 dB
-     - ff_cold sample 19
-     - ``trim``, extracted
+     - 1.29 dB
+     - ff_cold sample 1
+     - ``trim``, extracted macro
    * - Peaking, crossings and every gain code
      - at most 1.5 dB
-     - 1.25 dB, 1.26 dB
-     - ff_wcs_cold sample 19
-     - ``trim``, ``peaking_codes``, extracted
+     - 1.28 dB, 1.31 dB
+     - ff_wcs_cold sample 2, ff_wcs_cold sample 1
+     - ``trim``, ``peaking_codes``, extracted macro
    * - Input noise, 100 kHz to 1.5 GHz
      - at most 300 nA rms
-     - 271.9 nA rms
-     - ff_hot sample 6
-     - ``trim``, extracted
+     - 278.7 nA rms
+     - ff_hot sample 14
+     - ``trim``, extracted macro
    * - Offset after trim
      - at most 4 mV
-     - 2.17 mV
-     - ff_hot sample 4
-     - ``trim``, extracted
+     - 1.84 mV
+     - ss_cold sample 9
+     - ``trim``, extracted macro
    * - Offset untrimmed (reported)
      - none
      - 8.62 mV
-     - largest of 100 samples
-     - ``trim``, extracted
+     - tt sample 14, largest of 100 samples
+     - ``trim``, extracted macro
    * - Trim converges
      - 1
      - 1 in all 180 samples
      - every corner and crossing
-     - ``trim``, extracted
+     - ``trim``, extracted macro
    * - Zt change from 1.2 to 1.08 V, one die
      - at most 0.3 dB
-     - 0.23 dB
-     - ss_hot sample 17
-     - ``trim``, extracted
+     - 0.22 dB
+     - ss_hot sample 10
+     - ``trim``, extracted macro
    * - Tester load on the trim reading
      - at most 0.3 mV
      - 0.11 mV
-     - ss_cold sample 4
-     - ``trim``, extracted
+     - ss_cold sample 6
+     - ``trim``, extracted macro
+   * - Zt at 100 kHz over Zt at 100 MHz
+     - at most 1.015
+     - 1.0101
+     - ff_hot sample 16
+     - ``trim``, extracted macro
    * - Power at tt, CML pair excluded
      - at most 7 mW
-     - 2.16 mW
+     - 2.05 mW
      - tt
-     - ``power``, extracted
+     - ``power``, extracted macro
    * - Eye opening, 2.5 Gb/s PRBS7
      - at least 70%
-     - 99.0% at tt
+     - 99.2% at tt
      - tt
-     - ``function``, extracted
+     - ``function``, extracted macro
    * - Bit errors
      - 0
      - 0
      - every corner and crossing
-     - ``function``, extracted
+     - ``function``, extracted macro
    * - Phase margin, signal and replica loops
      - at least 45 deg
-     - 55.7 deg, 56.6 deg
+     - 55.22 deg, 56.05 deg
      - ff_cold, ff_cold
-     - ``stability``, extracted
+     - ``stability``, extracted macro
    * - Start-up after a 1 us supply ramp
      - at most 1000 ns
-     - 432 ns
+     - 427 ns
      - ss_cold
-     - ``startup``, extracted
+     - ``startup``, extracted macro
    * - M1's drain over its saturation voltage, 1.0 to 1.32 V
      - at least 30 mV
-     - 44.5 mV
-     - ff_cold sample 6
-     - ``headroom``, extracted
+     - 43.8 mV
+     - ff_cold sample 16
+     - ``headroom``, extracted macro
    * - Power-down supply current, en low
      - at most 5 uA
-     - 0.94 uA
+     - 0.77 uA
      - ff_hot
-     - ``enable``, extracted
+     - ``enable``, extracted macro
    * - Wake-up from en rising, both outputs within 2 mV
      - at most 1000 ns
-     - 859 ns
+     - 872 ns
      - ff_wcs_cold
-     - ``enable``, extracted
+     - ``enable``, extracted macro
    * - Model bandwidth against the transistors
      - within 10%
-     - 2.1%
-     - ff_wcs_cold
-     - ``model``, model against extracted
+     - 1.8%
+     - ff_bcs_hot_low
+     - ``model``, model against extracted macro
    * - Model peaking with the bond
      - at most 1.5 dB
-     - 1.29 dB
+     - 1.31 dB
      - ff_cold
      - ``model``, model
    * - Abidi sizing penalty
      - at most 0.5 dB
-     - 1.91 dB, unmet, out of reach
+     - 1.88 dB, unmet, out of reach
      - tt
-     - ``sweep``, scaled schematic of the stage with extracted wiring
+     - ``sweep``, scaled schematic of the stage with its extracted wiring, in the extracted macro
    * - Decoder bench: failures, unknown outputs
      - 0, 0
      - 0, 0 (263169 cases)
      - RTL and mapped gates
-     - ``logic`` at 9ef403c, Icarus
+     - ``logic``, Icarus
    * - Decoder slack, slow and fast Liberty, 5% derate
      - at least 0 ns
      - 0.334 ns, 0.1374 ns (hold)
      - routed decoder
-     - ``flow`` at 9ef403c, stock OpenROAD flow
+     - ``flow``, stock OpenROAD flow
    * - Decoder routing and antenna violations
      - 0
      - 0
      - routed decoder
-     - ``flow`` at 9ef403c, stock OpenROAD flow
+     - ``flow``, stock OpenROAD flow
 
-The decoder rows are from ``signoff sim signoff/postdiode_tia.toml logic`` and ``... flow`` at commit
-9ef403c (2026-12-23), with loop_en in the decoder: the logic bench runs every code with loop_en both ways,
-and loop_en at 0, 1, x and z with en low.
+The decoder's logic bench runs every code with loop_en both ways, and loop_en at 0, 1, x and z with en
+low.
 
-The stretch rows are missed: bandwidth 2 GHz (1.675 GHz at ss_hot) and noise 200 nA (208 to 272 nA).
-The bandwidth fell from 1.78 GHz in the run of c548a60: the damping capacitor grew from 7.0 to 13.1 fF
-once vbp was held over the band, and the offset loop's source puts about 15 fF on `in` while off
-(about 3.5% at ss_hot). The Abidi row's three attempts were recorded before the vbp filter change; the
-sweep now reads 1.91 dB at tt, and the record no longer shows a bound (doc/abidi_sweep.rst). The row
-stays printed as unmet and out of reach in ``signoff/pending``, with its three records
-(doc/failures/abidi_sizing_attempt_1.rst to _3.rst). The redesigned offset loop moved its sense low-pass
-off `out` (1.66 to 1.675 GHz at ss_hot), put a precharge switch on `outr` (the replica's margin at
-ff_cold from 57.6 to 56.6 deg) and raised the power-down current with its larger switches (0.54 to
-0.94 uA).
+The stretch rows are missed: bandwidth 2 GHz (1.654 GHz at ss_hot sample 14) and noise 200 nA (214.8 to
+278.7 nA). The bandwidth fell from 1.78 GHz in the run of c548a60: the damping capacitor grew from 7.0
+to 13.1 fF once vbp was held over the band, and the offset loop's source puts about 15 fF on `in` while
+off (about 3.5% at ss_hot). The Abidi row's three attempts were recorded before the vbp filter change;
+the sweep in the CI run reads 1.88 dB at tt with its minimum at the end of the sweep, so the record
+shows no bound (doc/abidi_sweep.rst). The row stays printed as unmet and out of reach in
+``signoff/pending``, with its three records (doc/failures/abidi_sizing_attempt_1.rst to _3.rst).
 
 .. image:: datasheet_transimpedance.png
    :alt: transimpedance against frequency at the five corners
 
 Transimpedance at the trimmed code, nominal devices, at the five corners (``model`` bench of the CI
-run: the extracted core solid, the model dashed).
+run: the extracted macro solid, the model dashed).
 
 Noise
 -----
@@ -284,12 +286,14 @@ The output noise density between `out` and `outb` over the magnitude of Zt(f) (`
 CI run). Below 10 MHz the density rises with flicker noise and the noise that the replica's low-pass
 passes under its corner near 1 MHz; above 1 GHz it rises as the amplifier's voltage noise works into the
 input capacitance. The model's noise is white, so it has no low-frequency rise; integrated to 1.5 GHz
-it reads 236 nA against the transistors' 242.4 nA at tt.
+it reads 241.4 nA against the transistors' 249.1 nA at tt.
 
-The contributions by block come from ``make noise-table`` (doc/noise_contributions.rst, 2026-12-23):
-the whole circuit at tt, 1.2 V, nominal devices, the drawn cells as their schematics with their
-extracted wiring so that each device keeps its name, integrated from 100 kHz to 1.5 GHz and referred to
-the input by the midband transimpedance. The groups add in power.
+The contributions by block come from ``make noise-table`` (doc/noise_contributions.rst, 2026-12-23, the
+run of b8a67f2, before the last four blocks were drawn): the whole circuit at tt, 1.2 V, nominal
+devices, the drawn cells as their schematics with their extracted wiring so that each device keeps its
+name, integrated from 100 kHz to 1.5 GHz and referred to the input by the midband transimpedance. The
+groups add in power. Their total at 27 C, 234.8 nA, stands below the 249.1 nA of the extracted macro at
+tt in the CI run's ``model`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -336,8 +340,9 @@ Sensitivity
 
 The sensitivity is estimated as Q times the input noise over the responsivity, with Q = 6 and 0.9 A/W
 at 1.55 um. With no light in the zeros, Q times the input noise is the average photocurrent at that
-sensitivity. The input noise is the worst sample of the trim bench in the CI run, at tt and at the worst
-corner.
+sensitivity. The input noise is the worst sample of the trim bench in the CI run of b8a67f2, at tt and at
+the worst corner. In the CI run the worst samples read 253.1 nA at tt (sample 14) and 278.7 nA at ff_hot
+(sample 14), which puts the estimate at -27.7 and -27.3 dBm, 0.1 dB less sensitive.
 
 .. list-table::
    :header-rows: 1
@@ -359,16 +364,17 @@ corner.
      - -27.4 dBm
 
 The figure holds only where the decision circuit limits the noise to about the 1.5 GHz of the
-integration. ``make sensitivity`` (doc/sensitivity.rst, model, 2026-12-23) runs 8128 bits of PRBS7
-through the model with its own noise added as a seeded waveform: with the noise band-limited to 1.5 GHz,
-Q = 6 needs -28.07 dBm at tt and -27.67 dBm at ff_hot, within 0.1 dB of the estimate from the same
-model noise. With the model's noise up to 20 GHz the same Q needs about 2.7 dB more light.
+integration. ``make sensitivity`` (doc/sensitivity.rst, 2026-12-23, with the model parameters of that
+date, A0 14.2 at tt against 19.72 in the CI run) runs 8128 bits of PRBS7 through the model with its own
+noise added as a seeded waveform: with the noise band-limited to 1.5 GHz, Q = 6 needs -28.07 dBm at tt
+and -27.67 dBm at ff_hot, within 0.1 dB of the estimate from the same model noise. With the model's
+noise up to 20 GHz the same Q needs about 2.7 dB more light.
 
 .. image:: datasheet_eye.png
-   :alt: eye at the CML pair at ff_wcs_cold
+   :alt: eye at the CML pair at ss_bcs_hot
 
 The eye at the CML pair at the corner with the smallest opening, ss_bcs_hot, 20 uA PRBS7 at 2.5 Gb/s,
-after trim (``function`` bench of the CI run, extracted core).
+after trim (``function`` bench of the CI run, extracted macro).
 
 Test floor
 ----------
@@ -401,17 +407,19 @@ Zt at 100 kHz over Zt at 100 MHz, as ``zt_dc_over_band``.
      - 1.0081 (0.07 dB)
 
 From ``signoff sim signoff/postdiode_tia.toml trim --corner tt --samples 0`` at commit 9ef403c
-(2026-12-23, extracted core), after the vbp filter change. Before it the DC value stood about 2.4%
-above the band (design review E1), and the run behind the results above read the midband at 10 MHz.
+(2026-12-23, tia_stages and rf_array extracted), after the vbp filter change. Before it the DC value
+stood about 2.4% above the band (design review E1). In the CI run the ratio reads 1.007 to 1.0101 over
+the samples of the locked corners, the worst at ff_hot sample 16 (results above).
 
 Power-down and wake-up
 ----------------------
 
 With `en` low the decoder opens every leg and DAC switch, the bias mirror pulls every bias to its off
-rail, and the macro draws leakage only: at most 0.50 uA from vdd at ff_hot and 18 nA at tt (``enable`` bench, every
-corner and crossing). The ibias pin is pulled to vss while `en` is low, so the lane's bias source must be
-switched off with `en` or its current flows to ground through the pin. After `en` rises, `out` settles
-within 2 mV in 171 to 240 ns, and `outb`, behind its low-pass, in 597 to 791 ns.
+rail, and the macro draws leakage only: at most 0.77 uA from vdd at ff_hot and 34 nA at tt (``enable``
+bench of the CI run, every corner and crossing). The ibias pin is pulled to vss while `en` is low, so
+the lane's bias source must be switched off with `en` or its current flows to ground through the pin.
+After `en` rises, `out` settles within 2 mV in 180 to 249 ns, and `outb`, behind its low-pass, in 635
+to 872 ns.
 
 Offset loop mode
 ----------------
@@ -427,35 +435,36 @@ diode of a 1:8 PMOS source into `in`, behind a two-stage gate filter. The source
 low, and for about 2.3 us after the bias is up (an RC timer), the sense node is precharged from the
 replica's output, the integrator's summing node follows it, the follower is a diode at its standing
 current and the source's filter sits at vdd; the release then runs in three steps 250 ns apart. The loop
-draws about 0.03 mW at tt. With `loop_en` low it is off and held and every row above holds in that
-state; the model covers only that state. The loop is simulated from its schematic.
+draws about 0.04 mW at tt. With `loop_en` low it is off and held and every row above holds in that
+state; the model covers only that state. The loop runs as its extraction, like every analog block.
 
 =============================================  =============  =================  ===========
 Row (loop on)                                  Limit          Worst              Where
 =============================================  =============  =================  ===========
 DC range, Zt within 1 dB and mean within 3 mV  >= 250 uA      500 uA, every run  all
-Bandwidth, dark and 2 uA                       >= 1.5 GHz     1.656 GHz          ss_hot s6
-Input noise, dark and 2 uA                     <= 300 nA rms  281.6 nA rms       ff_cold s13
-Low-frequency corner, 2 uA and 250 uA          <= 250 kHz     131 kHz            ff_cold s13
-Phase margin at `in`, 0 and 250 uA             >= 60 deg      67.6 deg           ff_cold s13
-Phase margin inside the block, 0 and 500 uA    >= 60 deg      70.0 deg           ff_hot s17
+Bandwidth, dark and 2 uA                       >= 1.5 GHz     1.657 GHz          ss_hot s14
+Input noise, dark and 2 uA                     <= 300 nA rms  291.4 nA rms       ff_hot s14
+Low-frequency corner, 2 uA and 250 uA          <= 250 kHz     126 kHz            ff_cold s15
+Phase margin at `in`, 0 and 250 uA             >= 60 deg      64.4 deg           ff_cold s15
+Phase margin inside the block, 0 and 500 uA    >= 60 deg      70.0 deg           ff_hot s4
 Ripple after a 1 uA kick, 0 to 500 uA          <= 1 mV        0.14 mV            ff_hot
-Residual offset                                <= 3 mV        1.42 mV            ss_cold s7
-Settling, 0 to 100 uA and back, within 3 mV    <= 20 us       14.2 us            ss_cold s16
-Settling, 400 to 500 uA and back, 5 ns steps   <= 20 us       15.1 us            ss_cold
-Wake-up, en and 1 us supply ramp, within 3 mV  <= 20 us       11.8 us            ff_hot s4
-Source's peak during wake-up                   <= 50 uA       41.9 uA            ff_hot s13
-Loop power, dark                               <= 0.2 mW      0.03 mW            tt
+Residual offset                                <= 3 mV        2.03 mV            ss_hot s19
+Null at 100 uA DC, untrimmed, after 38 us      <= 3 mV        0.25 mV            ff_hot
+Settling, 0 to 100 uA and back, within 3 mV    <= 20 us       14.8 us            ss_hot s7
+Settling, 400 to 500 uA and back, 5 ns steps   <= 20 us       14.9 us            ss_cold
+Wake-up, en and 1 us supply ramp, within 3 mV  <= 20 us       12.4 us            ss_hot s17
+Source's peak during wake-up                   <= 50 uA       41.1 uA            ff_hot s15
+Loop power, dark                               <= 0.2 mW      0.038 mW           tt
 Overload errors, PRBS7 250 uA avg, 10 dB ext.  0              0                  all
-Overload eye at the CML pair                   >= 50%         89.1%              ff_hot
+Overload eye at the CML pair                   >= 50%         88.8%              ff_hot
 =============================================  =============  =================  ===========
 
-From the CI run of bc27967 ("s" for sample): the loop bench ran 20 fixed-seed samples at each locked corner, the
+From the CI run ("s" for sample): the loop bench ran 20 fixed-seed samples at each locked corner, the
 loop_stability, overload, power and null benches nominal devices. Stability is judged at both ends of
 the range: kicked transients at 5 ns a step from the operating point at 0, 100, 250 and 500 uA, a step
 from 400 to 500 uA and back, and Tian's probe at the follower's gate (the loop inside the block) as well
 as at `in` (the offset loop). At overload the stage compresses at the slow corners and the time average
-of `out - outb` sits 10 to 30 mV below zero, since the mean of a compressed waveform is not its value
+of `out - outb` sits 9 to 28 mV below zero, since the mean of a compressed waveform is not its value
 at the mean current; the eye is judged at the output's mean.
 
 Input noise with the loop on, 100 kHz to 1.5 GHz over the midband Zt at that current (nA rms; loop
@@ -464,35 +473,37 @@ bench of the same run; ``python3 scripts/loop_noise_table.py`` prints the table 
 =======================  ====  ====  =====  ======  ======  ======
 Run                      dark  2 uA  20 uA  100 uA  250 uA  500 uA
 =======================  ====  ====  =====  ======  ======  ======
-tt                       253   262   301    366     455     562
-ss_cold                  224   229   253    319     402     496
-ss_hot, sample 1         273   277   307    371     455     552
-ff_cold, sample 1        242   258   294    355     444     556
-ff_hot, sample 1         272   276   317    409     502     621
+tt                       261   267   304    366     449     549
+ss_cold                  233   237   260    322     398     485
+ss_hot, sample 1         281   285   312    374     452     543
+ff_cold, sample 1        254   269   303    355     437     541
+ff_hot, sample 1         278   282   316    406     494     603
 photodiode's shot noise  0     31    98     219     347     490
 =======================  ====  ====  =====  ======  ======  ======
 
 The source adds about one shot noise of its own current: its output device runs near weak inversion.
-Taken over the loop-on dark figure, the noise the loop adds at 100 to 500 uA is 1.0 to 1.4 times the
-photodiode's own shot noise over the band (tt 1.0 at 500 uA, 1.2 at 100 uA; ff_hot sample 1 1.14 and
-1.39), and 1.2 to 1.7 times at 20 uA, where the standing 4 uA still counts; so at high average power
+Taken over the loop-on dark figure, the noise the loop adds at 100 to 500 uA is 0.9 to 1.4 times the
+photodiode's own shot noise over the band (tt 0.99 at 500 uA, 1.17 at 100 uA; ff_hot sample 1 1.09 and
+1.35), and 1.2 to 1.7 times at 20 uA, where the standing 4 uA still counts; so at high average power
 the loop costs up to about 3 dB of signal-to-noise ratio against the photodiode's shot-noise limit. In
-the dark it adds about 60 nA at ff_hot (design review N6), most of it the source's noise at its
-standing current.
+the dark it adds, in power, 58 to 73 nA at ff_hot, 65 to 85 nA at tt and 107 to 154 nA at ff_cold (each
+sample's loop-on dark figure against its loop-off figure in the trim bench). Design review N6 puts most
+of it on the source's noise at its standing current.
 
 Open faults of the loop, found by a review of this design and not covered by a row yet (design review
-N1 to N5, ``signoff/pending``): the source locks off when the light steps well past the range (1.2 mA
-at tt, 1.5 mA at ss_hot); supply ripple reaches `in` through the follower's resistor to vdd, 1.3 to
-4.3 uA/mV referred to the input at 100 to 300 kHz against 0.006 to 0.02 uA/mV with the loop off; a
-100 us supply ramp releases the loop at 0.45 to 0.65 V of supply; the integrator winds up in overload
-(26.8 us from 1 mA to dark at ss_hot); a short supply cycle shortens the hold to 0.56 us at ss_cold.
+N1 to N5, ``signoff/pending``; figures from the review's own runs, nominal devices, before the last
+four blocks were drawn): the source locks off when the light steps well past the range (1.2 mA at tt,
+1.5 mA at ss_hot); supply ripple reaches `in` through the follower's resistor to vdd, 1.3 to 4.3 uA/mV
+referred to the input at 100 to 300 kHz against 0.006 to 0.02 uA/mV with the loop off; a 100 us supply
+ramp releases the loop at 0.45 to 0.65 V of supply; the integrator winds up in overload (26.8 us from
+1 mA to dark at ss_hot); a short supply cycle shortens the hold to 0.56 us at ss_cold.
 
 .. image:: datasheet_loop_range.png
 
 Midband Zt and the mean of `out - outb` against average photocurrent, loop off (dashed) and on (solid),
-at tt and ss_cold, nominal devices (``loop`` bench; ``make plots`` from a signoff run). With the loop
-off, the mean rises by Iph times Zt and Zt falls as `out` nears its ceiling; with it on, both stay at
-their dark values to 500 uA.
+at tt and ss_cold, nominal devices (``loop`` bench of the CI run). With the loop off, the mean rises by
+Iph times Zt and Zt falls as `out` nears its ceiling; with it on, both stay at their dark values to
+500 uA.
 
 Behavioural model
 -----------------
@@ -527,63 +538,64 @@ CML pair's input, so a system run must not add it again.
      - BW model / transistors (GHz)
    * - tt
      - 7
-     - 14.2
-     - 1638
-     - 132.9
-     - 96.9
-     - 1724
-     - 6.74
-     - 3.19
-     - 2.08
-     - 2.06 / 2.03
+     - 19.72
+     - 2362
+     - 135.2
+     - 121.4
+     - 1728
+     - 13.14
+     - 3.184
+     - 2.107
+     - 1.889 / 1.888
    * - ss_cold
      - 2
-     - 11.4
-     - 1346
-     - 134.5
-     - 104.2
-     - 1701
-     - 7.34
-     - 2.85
-     - 1.85
-     - 1.94 / 1.94
+     - 15.11
+     - 1852
+     - 136.7
+     - 128.6
+     - 1709
+     - 14.27
+     - 2.845
+     - 1.883
+     - 1.771 / 1.793
    * - ss_hot
      - 2
-     - 11.5
-     - 1529
-     - 134.9
-     - 103.1
-     - 1740
-     - 7.20
-     - 3.50
-     - 2.43
-     - 1.81 / 1.81
+     - 14.91
+     - 2044
+     - 137
+     - 127.7
+     - 1745
+     - 14.17
+     - 3.495
+     - 2.459
+     - 1.654 / 1.675
    * - ff_cold
      - 12
-     - 14.7
-     - 1497
-     - 128.8
-     - 102.3
-     - 1684
-     - 6.56
-     - 2.79
-     - 1.76
-     - 2.25 / 2.19
+     - 22.17
+     - 2343
+     - 131.5
+     - 126.4
+     - 1685
+     - 12.38
+     - 2.785
+     - 1.776
+     - 2.084 / 2.065
    * - ff_hot
      - 12
-     - 14.1
-     - 1653
-     - 130.5
-     - 100.7
-     - 1713
-     - 6.52
-     - 3.42
-     - 2.33
-     - 2.06 / 2.00
+     - 20.35
+     - 2453
+     - 133.2
+     - 124.9
+     - 1714
+     - 12.35
+     - 3.426
+     - 2.334
+     - 1.91 / 1.89
 
-Parameters and bandwidths at the trimmed code, nominal devices (``model`` bench of the CI run). Against
-the transistors at codes 0, the trimmed code and 15, the model's bandwidth lies within -0.4 and +3.2% of
-the transistors' at every corner and crossing, and its integrated noise within -4.3 and +0.1%.
+Parameters and bandwidths at the trimmed code, nominal devices (``model`` bench of the CI run, as its
+log prints them). Against the transistors at codes 0, the trimmed code and 15, the model's bandwidth
+lies within -1.7 and +1.8% of the transistors' at every corner and crossing, and its integrated noise,
+at the trimmed code, within -5.1 and -1.1%.
 
 Layout
 ------
@@ -592,11 +604,11 @@ Layout
    :alt: the six drawn blocks in the macro's outline
 
 The six analog blocks as drawn (``make layout``), placed by layout/floor_plan.py in an outline of
-169.0 um x 249.0 um (42083 um2): the offset loop on the left with its signal pins on its right edge,
+169.0 um x 259.3 um (43835 um2): the offset loop on the left with its signal pins on its right edge,
 the core's column against them (from the bottom replica_rf, offset_dac, tia_stages, rf_array) and the
-bias block above the loop; the decoder's kit cells take a strip along the top. `in`, `out` and `outb`
-leave on the right edge. Each block passes the kit's DRC deck and LVS in its own configuration
-(signoff/CELL.toml, ``signoff run`` on commit 831447f, 2026-12-24):
+bias block above the loop; the decoder's kit cells, 140 um2, take a strip of one cell row along the top.
+`in`, `out` and `outb` leave on the right edge. Each block passes the kit's DRC deck and LVS in its own
+configuration (signoff/CELL.toml; ``signoff run`` of each in the CI run):
 
 .. list-table::
    :header-rows: 1
@@ -628,17 +640,17 @@ leave on the right edge. Each block passes the kit's DRC deck and LVS in its own
      - 21.2 fF
      - smallest step 0.69 of the mean step, ss_cold sample 13 (at least 0.5)
    * - bias_mirror
-     - 92.4 um x 69.2 um
-     - 6397 um2
-     - 430.6 fF
-     - load current 10.7% from 1 mA, ff_hot sample 9 (at most 15%)
+     - 92.4 um x 77.6 um
+     - 7168 um2
+     - 426.3 fF
+     - load current 12.5% from 1 mA, ff_hot sample 17 (at most 15%)
    * - offset_loop
      - 119.2 um x 158.6 um
      - 18906 um2
-     - 1441.2 fF
+     - 1427.8 fF
      - local loop's phase margin 68.5 deg at ff_hot (at least 60 deg)
 
 The metal between blocks is in no extraction; circuit/postdiode_tia.spice carries it as estimated
-loads from the floor plan: 10.1 fF on `in`, 6.2 fF on `out`, 19.4 fF on `outb`, 8.6 fF on `inr`,
-12.6 fF on `outr`, 19.4, 19.0 and 27.0 fF on vbp, vcas and vbn. Pictures of each block are in doc/
-(CELL_layout.png) and in the README.
+loads from the floor plan (core_wiring): 10.1 fF on `in`, 6.2 fF on `out`, 19.4 fF on `outb`, 8.6 fF
+on `inr`, 12.6 fF on `outr`, 19.1, 19.3 and 27.7 fF on vbp, vcas and vbn. Pictures of each block are
+in doc/ (CELL_layout.png) and in the README.

@@ -6,7 +6,8 @@ concrete cases by hand (headroom, range, stability and start-up at the worst cor
 sequences). A second review added case C1, and the first full run, the crossings and a review of the
 revised plan added D1 to D16. A review of the revised design added V1, a review of the offset loop's
 plan L1 to L5, a review of the drawn core, the model and the datasheet E1 to E4 (E1 to E3 below),
-and a review of the offset loop as landed O1 to O7.
+a review of the offset loop as landed O1 to O7, a review of the redesigned loop N1 to N7, and a
+review of the drawn macro M1 to M6.
 Each finding below names the test or run that covers it in this project. Where the run exists but the
 row is still unmet, the row stands in ``signoff/pending``; where the row is not built yet, it says so.
 
@@ -167,8 +168,9 @@ Findings of the first full run (D1 to D10) and of the review of the revised plan
    * - D11
      - Drawing the cells deletes the wire loads between them.
      - high
-     - ``core_wiring`` in postdiode_tia.spice keeps floor-plan loads on in, out, inr and outr.
-     - ``node_capacitance`` bench at tt, schematic against extracted (README).
+     - ``core_wiring`` in postdiode_tia.spice keeps loads on in, out, outb, inr, outr, vbp, vcas and
+       vbn from the half perimeter of each net's ports in layout/floor_plan.py.
+     - ``node_capacitance`` bench at tt, schematic against extracted (section Drawn macro).
    * - D13
      - The long legs faded at gigahertz, so peaking depended on the code.
      - medium
@@ -626,7 +628,11 @@ in ``signoff/pending`` with no row yet. No requirement was eased.
        adds 59.5 nA (dark) and 74.6 nA (2 uA) to the input noise, against the plan's 60 nA.
      - low
      - None: the ``loop_noise`` row holds with its samples (281.6 nA worst, ff_cold sample 13, in the CI
-       run of bc27967); a smaller standing current would narrow the range of negative offsets.
+       run of bc27967; 291.4 nA, ff_hot sample 14, in the CI run of 3a36d70); a smaller standing current
+       would narrow the range of negative offsets. In the run of 3a36d70 the loop's own share in the
+       dark, the quadrature difference of each die with the loop on and off, is 58 to 73 nA at ff_hot
+       and 107 to 153 nA at ff_cold, where the circuit's own noise is lowest, so the plan's 60 nA holds
+       at ff_hot only.
      - ``loop`` bench, row ``loop_noise``.
    * - N7
      - Headroom at 500 uA, nominal devices: at ss_hot the follower keeps 0.190 V against a saturation
@@ -636,6 +642,171 @@ in ``signoff/pending`` with no row yet. No requirement was eased.
      - None: every row at 500 uA holds in every sample (local margin, DC range).
      - ``loop`` bench, rows ``loop_local_phase_margin`` and ``loop_dc_range``; ``loop_stability`` at
        500 uA.
+
+Drawn macro
+-----------
+
+replica_rf, offset_dac, bias_mirror and offset_loop were drawn after tia_stages and rf_array, and every
+bench now runs the six blocks as their extraction, with the metal between blocks estimated from the
+floor plan. What the extraction moved, worst of each row over its corners and samples, between the
+signoff run of bc27967 (two blocks drawn, the rest schematics) and the ``signoff run`` of 3a36d70 in
+``.ci/run`` (all six drawn):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Two blocks drawn
+     - Six drawn
+     - Where (six drawn)
+   * - Bandwidth with the bond
+     - 1.675 GHz
+     - 1.654 GHz
+     - ss_hot sample 14
+   * - Bandwidth, crossings
+     - 1.68 GHz
+     - 1.670 GHz
+     - ss_bcs_hot sample 4
+   * - Peaking with the bond
+     - 1.23 dB
+     - 1.286 dB
+     - ff_cold sample 1
+   * - Peaking, crossings
+     - 1.25 dB
+     - 1.279 dB
+     - ff_wcs_cold sample 2
+   * - Peaking at every gain code
+     - 1.26 dB
+     - 1.312 dB
+     - ff_wcs_cold sample 1
+   * - Input noise
+     - 272 nA
+     - 278.7 nA
+     - ff_hot sample 14
+   * - Transimpedance after trim
+     - 63.33 to 63.77 dBOhm
+     - 63.35 to 63.76 dBOhm
+     - ss_cold sample 2, ff_hot sample 20
+   * - Offset after trim
+     - 2.17 mV
+     - 1.84 mV
+     - ss_cold sample 9
+   * - Phase margin, signal and replica loops
+     - 55.7 and 56.6 deg
+     - 55.2 and 56.1 deg
+     - ff_cold
+   * - M1's drain margin
+     - 44.5 mV
+     - 43.8 mV
+     - ff_cold sample 16
+   * - Offset loop: local phase margin
+     - 70.0 deg
+     - 70.0 deg
+     - ff_hot sample 4
+   * - Offset loop: phase margin at `in`
+     - 67.6 deg
+     - 64.4 deg
+     - ff_cold sample 15
+   * - Offset loop: low-frequency corner
+     - 131 kHz
+     - 126 kHz
+     - ff_cold sample 15
+   * - Offset loop: input noise, dark and 2 uA
+     - 281.6 nA
+     - 291.4 nA
+     - ff_hot sample 14
+   * - Offset loop: residual offset
+     - 1.42 mV
+     - 2.03 mV
+     - ss_hot sample 19
+   * - Offset loop: settling, 0 to 100 uA
+     - 14.2 us
+     - 14.8 us
+     - ss_hot sample 7
+   * - Offset loop: wake-up
+     - 11.8 us
+     - 12.4 us
+     - ss_hot sample 17
+   * - Offset loop: ripple after a kick
+     - 0.14 mV
+     - 0.14 mV
+     - ff_hot
+
+Most rows moved by a few percent. The loop's own margin at `in` fell by 3 deg and its noise rose to
+within 3% of its limit at ff_hot sample 14, where the loop's noise adds to the circuit's 278.7 nA with
+the loop off. The residual offset rose to 2.03 mV, under its 3 mV; the extracted blocks hold more
+device instances than their schematics, so a seed likely draws another sample than before (the bias
+block's own spread changed when only its finger counts did). The loop's block moved little:
+its own row, the local margin on the block alone, reads 68.5 deg at ff_hot against 67.5 before its
+layout was compacted.
+
+Cf was not changed: with it the peaking at every gain code at the worst crossing reads 1.312 dB against
+the row's 1.5 dB (the plan's target before drawing was 1.3 dB), and a larger Cf would take more of the
+ss_hot bandwidth, 1.654 GHz against 1.5 GHz. The gain trim still lands on codes 2 to 13 in all 180
+samples of the trim bench (2 or 3 at ss_cold, ss_hot and ff_wcs_cold, 12 or 13 at the fast and bcs
+corners, 7 or 8 at tt), two codes to spare at each end. The ``node_capacitance`` bench at tt reads
+378.8 fF on `in` and 167.2 fF on `out` with every block as its schematic and 402.1 fF and 183.5 fF with
+every block extracted (2026-12-24, commit 3a36d70's netlists).
+
+The first runs with the extracted blocks found three faults of the drawing, fixed before that run:
+the offset loop's ports on spines down its edge put 12.5 fF on `out` and 8.3 fF on `in` (bandwidth at
+tt 1.931 to 1.826 GHz, peaking 1.07 to 1.22 dB; doc/failures/offset_loop_signal_pins.rst); the loop's
+vbn ran beside its ``drive`` (12 fF) and the bias block's ``ibias`` beside ``enb`` (12 fF), and the
+loop bench's wake-ups stopped on "timestep too small" in 2 of 100 samples at ss_cold
+(doc/failures/offset_loop_bias_coupling.rst, bias_mirror_enable_coupling.rst, loop_wake_step.rst); and
+the kit's PCell library broke the faults' parallel builds with a shared temporary file
+(doc/failures/pcell_temporary_file.rst).
+
+A review of the drawn macro (one reviewer with no part in it; layouts and extractions read, a fresh
+extraction of each block, each planted fault applied to a copy) found M1 to M6. No requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - M1
+     - The README's and the datasheet's layout figures were those of the commit before the bias and
+       loop layouts changed (bias_mirror 6397 um2 against 7168, worst load current 10.7% against
+       12.5%, the outline, three wire loads).
+     - medium
+     - Figures taken again from the block configurations' runs in the CI run of 3a36d70.
+     - ``signoff run`` of each block's configuration in ``.ci/run``.
+   * - M2
+     - The decoder's region in the floor plan was 1.8 um tall, under one row of the kit's cells
+       (3.78 um), and the README gave the region's 279 um2 as the cells' area (140 um2).
+     - low
+     - layout/floor_plan.py rounds the region up to whole rows; README corrected.
+     - ``make floor-plan``.
+   * - M3
+     - The floor plan's comment said that the turned offset_dac's `in` and `inr` face tia_stages; they
+       sit at its left end, by the loop's edge.
+     - low
+     - Comment corrected; the loads came from the labels' real positions and do not change.
+     - ``make floor-plan``.
+   * - M4
+     - The header of tests/faults/dummy_joined_to_input.patch said the faulty unit widens M1; its
+       drains reach no d1 rail, so it adds two floating-drain gates on `in`.
+     - low
+     - Header corrected; LVS still refuses the patched layout.
+     - signoff/tia_stages.toml, fault on ``lvs``.
+   * - M5
+     - layout/offset_dac.py still gave the unit as 2.1 uA; it is about 1.9 uA at tt.
+     - low
+     - Comment corrected.
+     - ``steps`` bench of signoff/offset_dac.toml prints the mean step.
+   * - M6
+     - circuit/offset_loop.spice gave 60 fF on ``ri1`` and isolation above 20 MHz; the drawing gives
+       40 fF, so above about 30 MHz.
+     - low
+     - Comment corrected.
+     - ``signoff extract signoff/offset_loop.toml offset_loop``.
 
 Not covered yet
 ---------------

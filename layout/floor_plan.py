@@ -23,7 +23,7 @@ import kit
 PLACES = {
     "offset_loop": (0.0, 0.0, 0),
     "replica_rf": (121.0, 22.0, 0),     # inr and outr between the loop's and the stages'
-    "offset_dac": (121.0, 88.0, 180),   # in and inr face tia_stages
+    "offset_dac": (121.0, 88.0, 180),   # turned: in and inr at its left end, by the loop's edge
     "tia_stages": (121.0, 96.5, 0),     # out level with the loop's out
     "rf_array": (121.0, 116.6, 0),
     "bias_mirror": (0.0, 163.0, 0),
@@ -31,8 +31,9 @@ PLACES = {
 MARGIN = 5.0
 # Metal2 or Metal3 of 0.5 um over substrate with both fringes, fF/um
 WIRE_CAPACITANCE = 0.1
-# standard-cell area over placement density, for the decoder's region
+# standard-cell area over placement density, in rows of the kit's cells, for the decoder's region
 DECODER_DENSITY = 0.5
+CELL_ROW = 3.78
 # nets between blocks, and those with a pin on the macro's right edge (the photodiode's pad and
 # the post-amplifier lie outside it), level with the middle of the net's ports
 NETS = {
@@ -95,7 +96,7 @@ def main():
     top_edge = max(box[3] for box in boxes.values()) + MARGIN
     # the decoder's region along the top edge, away from the photodiode's pad
     area = decoder_area(args.decoder) / DECODER_DENSITY
-    height = area / (right - left - 2 * MARGIN)
+    height = math.ceil(area / (right - left - 2 * MARGIN) / CELL_ROW) * CELL_ROW
     boxes["trim_decoder"] = (left + MARGIN, top_edge, right - MARGIN, top_edge + height)
     top_edge += height + MARGIN
     top.add(gdstk.rectangle(boxes["trim_decoder"][:2], boxes["trim_decoder"][2:], layer=189, datatype=4))
@@ -105,6 +106,7 @@ def main():
     library.write_gds(gds)
 
     print(f"outline: {right - left:.1f} x {top_edge - bottom:.1f} um, {(right - left) * (top_edge - bottom):.0f} um2")
+    print(f"decoder: {decoder_area(args.decoder):.0f} um2 of kit cells")
     print("| Block | Width, um | Height, um | Area, um2 |")
     for name, (x0, y0, x1, y1) in boxes.items():
         print(f"| {name} | {x1 - x0:.1f} | {y1 - y0:.1f} | {(x1 - x0) * (y1 - y0):.0f} |")

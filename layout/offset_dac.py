@@ -10,7 +10,7 @@ from kit import METAL1, METAL2, VIA1, Block, extend, gate_bar
 def draw():
     """offset_dac: seven unit sinks in one common-centroid row, bit and side switches beside it."""
     # Sizes of circuit/offset_dac.spice: w, l in um
-    UNIT = (0.5, 2.0)  # every sink, 2.1 uA from vbn
+    UNIT = (0.5, 2.0)  # every sink, about 1.9 uA from vbn at tt
     # Switches right of the array, left to right: name, w, l, net of the left strip, of the right strip
     SWITCHES = [
         ("mag2", 1.0, 0.13, "n2", "sum"),   # four units

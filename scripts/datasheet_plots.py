@@ -58,7 +58,7 @@ def save(fig, path):
 
 
 def corner_plot(run, out, quantity, scale, limits, label, title):
-    """One curve a corner, the extracted core solid and the model dashed in the same colour."""
+    """One curve a corner, the extracted macro solid and the model dashed in the same colour."""
     fig, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         data = curves(run, corner)
@@ -78,7 +78,7 @@ def corner_plot(run, out, quantity, scale, limits, label, title):
 def transimpedance_plot(run, out):
     fig, axes = corner_plot(run, out, ("frequency", "transimpedance"), lambda zt: 20 * np.log10(zt),
                             (1e7, 2e10), "|out - outb| / Iph (dBOhm)",
-                            "Transimpedance, extracted core (solid) and model (dashed)")
+                            "Transimpedance, extracted macro (solid) and model (dashed)")
     axes.set_ylim(50, 68)
     save(fig, out / "datasheet_transimpedance.png")
 
@@ -86,7 +86,7 @@ def transimpedance_plot(run, out):
 def noise_plot(run, out):
     fig, axes = corner_plot(run, out, ("noise_frequency", "input_noise"), lambda density: density * 1e12,
                             (1e5, 2e9), "input noise density (pA/rtHz)",
-                            "Input-referred noise, extracted core (solid) and model (dashed)")
+                            "Input-referred noise, extracted macro (solid) and model (dashed)")
     axes.set_yscale("log")
     save(fig, out / "datasheet_input_noise.png")
 
