@@ -95,8 +95,8 @@ def main():
     bottom = min(box[1] for box in boxes.values()) - MARGIN
     top_edge = max(box[3] for box in boxes.values()) + MARGIN
     # the decoder's region along the top edge, away from the photodiode's pad
-    area = decoder_area(args.decoder) / DECODER_DENSITY
-    height = math.ceil(area / (right - left - 2 * MARGIN) / CELL_ROW) * CELL_ROW
+    cells = decoder_area(args.decoder)
+    height = math.ceil(cells / DECODER_DENSITY / (right - left - 2 * MARGIN) / CELL_ROW) * CELL_ROW
     boxes["trim_decoder"] = (left + MARGIN, top_edge, right - MARGIN, top_edge + height)
     top_edge += height + MARGIN
     top.add(gdstk.rectangle(boxes["trim_decoder"][:2], boxes["trim_decoder"][2:], layer=189, datatype=4))
@@ -106,7 +106,7 @@ def main():
     library.write_gds(gds)
 
     print(f"outline: {right - left:.1f} x {top_edge - bottom:.1f} um, {(right - left) * (top_edge - bottom):.0f} um2")
-    print(f"decoder: {decoder_area(args.decoder):.0f} um2 of kit cells")
+    print(f"decoder: {cells:.0f} um2 of kit cells")
     print("| Block | Width, um | Height, um | Area, um2 |")
     for name, (x0, y0, x1, y1) in boxes.items():
         print(f"| {name} | {x1 - x0:.1f} | {y1 - y0:.1f} | {(x1 - x0) * (y1 - y0):.0f} |")
@@ -115,7 +115,6 @@ def main():
         points = list(pins[net])
         if not points:
             raise SystemExit(f"net {net}: no port label found")
-        middle_x = sum(p[0] for p in points) / len(points)
         middle_y = sum(p[1] for p in points) / len(points)
         points += [(right, middle_y) for edge in edges]
         if len(points) < 2:
