@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tia.measure import settling_time
+from tia.measure import NotSettled, settling_time
 
 
 def exponential(tau, start=1e-6, end=4e-6, final=0.6, step=0.1):
@@ -61,3 +61,40 @@ def test_bad_data_fails(mutate):
     time, value = mutate(time, value)
     with pytest.raises(ValueError):
         settling_time(time, value, 1e-6, 2e-3)
+
+
+def slow_tail(end=4e-6, tail=3.5e-3, tau=13e-6):
+    """A fast step that lands on a slow tail, as from a network that charges through the output."""
+    time, value = exponential(100e-9, end=end)
+    return time, value - tail * np.exp(-np.clip(time - 1e-6, 0, None) / tau)
+
+
+def test_given_final_value_matches_the_tail_mean_when_settled():
+    time, value = exponential(100e-9)
+    assert settling_time(time, value, 1e-6, 2e-3, final=0.6) == pytest.approx(
+        settling_time(time, value, 1e-6, 2e-3), rel=1e-3)
+
+
+def test_slow_tail_is_hidden_by_the_record_end_and_seen_against_the_final_value():
+    time, value = slow_tail(end=40e-6)
+    # the tail crosses 2 mV at 13 us * ln(3.5 / 2) after the start
+    expected = 13e-6 * np.log(3.5e-3 / 2e-3)
+    assert settling_time(time, value, 1e-6, 2e-3, final=0.6) == pytest.approx(expected, rel=0.01)
+    short_time, short_value = slow_tail(end=4e-6)
+    assert settling_time(short_time, short_value, 1e-6, 2e-3) < 1e-6
+    with pytest.raises(NotSettled, match="end of the record"):
+        settling_time(short_time, short_value, 1e-6, 2e-3, final=0.6)
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.603), (0.603, 0.6)])
+def test_final_value_is_the_one_given(first, second):
+    time, value = exponential(100e-9, final=first)
+    with pytest.raises(NotSettled):
+        settling_time(time, value, 1e-6, 2e-3, final=second)
+
+
+@pytest.mark.parametrize("final", [float("nan"), "garbled"])
+def test_bad_final_value_fails(final):
+    time, value = exponential(2e-6)
+    with pytest.raises(ValueError):
+        settling_time(time, value, 1e-6, 2e-3, final=final)

@@ -374,11 +374,17 @@ def phase_margin(freq, loop_gain):
 
 # Settling
 
-def settling_time(time, value, start, tolerance, quiet=100e-9):
+class NotSettled(ValueError):
+    """The waveform ends outside the band around its given final value."""
+
+
+def settling_time(time, value, start, tolerance, quiet=100e-9, final=None):
     """Time from start until value stays within tolerance of its final value.
 
-    The final value is the mean over the last `quiet` seconds, which must itself
-    stay within a quarter of the tolerance, or the waveform has not settled.
+    Without `final` the final value is the mean over the last `quiet` seconds, which must itself
+    stay within a quarter of the tolerance, or the waveform has not settled. A given `final`, such
+    as the circuit's operating point, is taken as it is, and a waveform that ends outside its band
+    raises NotSettled.
     """
     time = _array(time, "time")
     value = _array(value, "value")
@@ -391,10 +397,16 @@ def settling_time(time, value, start, tolerance, quiet=100e-9):
     if not time[0] <= start < time[-1] - quiet:
         raise ValueError(f"start = {start:g} s leaves no quiet tail before {time[-1]:g} s")
 
-    tail = time >= time[-1] - quiet
-    final = float(np.mean(value[tail]))
-    if np.max(np.abs(value[tail] - final)) > tolerance / 4:
-        raise ValueError("waveform still moves in its last stretch; run longer")
+    if final is None:
+        tail = time >= time[-1] - quiet
+        final = float(np.mean(value[tail]))
+        if np.max(np.abs(value[tail] - final)) > tolerance / 4:
+            raise ValueError("waveform still moves in its last stretch; run longer")
+    else:
+        final = _scalar(final, "final")
+        if abs(value[-1] - final) > tolerance:
+            raise NotSettled(f"{abs(value[-1] - final):.4g} from its final value {final:.6g} at the end "
+                             f"of the record, {time[-1] - start:.4g} s after the start")
 
     outside = np.nonzero((np.abs(value - final) > tolerance) & (time >= start))[0]
     if outside.size == 0:
