@@ -1,7 +1,8 @@
 * offset_loop: automatic offset loop, feeds in with the average photocurrent
 * Senses outb - out through a slow low-pass, integrates it onto s, and turns s into the source's
 * current with a degenerated PMOS follower: I = (vdd - s) / Rv, mirrored 1:8 into in.
-* lon low holds the integrator at the follower's standing point and the source off.
+* lon low holds the integrator at the follower's standing point and the source off, and parts the
+* sense network from outb.
 .subckt offset_loop out outb in inr outr lon lonb vbn vdd vss
 
 * loop bias, 4.2 uA from the 50 uA diode; lon low pulls pb to vdd and every source off
@@ -13,7 +14,13 @@ XMLU pb lon vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * sense low-pass from outb, 2.25 MOhm and 3 pF, the same as the integrator's input network
 * With the same RC on the amplifier's other input the integrator's zero cancels, and s integrates
 * outb - out alone. The low-pass hangs on outb, the quiet side, so out carries only the integrator.
-XRS1 outb rs1 vss rhigh w=0.5u l=46u
+* Its head switch opens with lon low and the head goes to vss: left on outb, the network charged
+* through the replica's 59 kOhm for tens of microseconds after every power-up and wake-up.
+* Minimum switches, since 2.25 MOhm follows them.
+XSON outb lon rs0 vss sg13_lv_nmos w=0.5u l=0.13u
+XSOP outb lonb rs0 vdd sg13_lv_pmos w=0.5u l=0.13u
+XSGN rs0 lonb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRS1 rs0 rs1 vss rhigh w=0.5u l=46u
 XRS2 rs1 rs2 vss rhigh w=0.5u l=46u
 XRS3 rs2 rs3 vss rhigh w=0.5u l=46u
 XRS4 rs3 rs4 vss rhigh w=0.5u l=46u

@@ -16,12 +16,12 @@ XWIRING in out outb inr outr vbp vcas vbn vss core_wiring
 * table in the README). in and out leave on the macro's right edge; vbp, vcas and vbn climb from
 * the core to the bias block above the offset loop, and outb crosses the loop to its sense input.
 .subckt core_wiring in out outb inr outr vbp vcas vbn vss
-XCIN in vss cparasitic c=10.1f
+XCIN in vss cparasitic c=10.3f
 XCOUT out vss cparasitic c=6.2f
-XCOUTB outb vss cparasitic c=19.4f
-XCINR inr vss cparasitic c=8.6f
-XCOUTR outr vss cparasitic c=12.6f
-XCVBP vbp vss cparasitic c=19.1f
+XCOUTB outb vss cparasitic c=19.7f
+XCINR inr vss cparasitic c=9.1f
+XCOUTR outr vss cparasitic c=13.1f
+XCVBP vbp vss cparasitic c=19.2f
 XCVCAS vcas vss cparasitic c=19.3f
-XCVBN vbn vss cparasitic c=27.7f
+XCVBN vbn vss cparasitic c=28.0f
 .ends core_wiring

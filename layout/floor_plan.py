@@ -22,11 +22,11 @@ import kit
 # the loop's signal pins (its right edge); the bias block, whose nets are DC, sits above the loop.
 PLACES = {
     "offset_loop": (0.0, 0.0, 0),
-    "replica_rf": (121.0, 22.0, 0),     # inr and outr between the loop's and the stages'
-    "offset_dac": (121.0, 88.0, 180),   # turned: in and inr at its left end, by the loop's edge
-    "tia_stages": (121.0, 96.5, 0),     # out level with the loop's out
-    "rf_array": (121.0, 116.6, 0),
-    "bias_mirror": (0.0, 163.0, 0),
+    "replica_rf": (121.7, 22.0, 0),     # inr and outr between the loop's and the stages'
+    "offset_dac": (121.7, 92.5, 180),   # turned: in and inr at its left end, by the loop's edge
+    "tia_stages": (121.7, 101.0, 0),    # out level with the loop's out
+    "rf_array": (121.7, 121.1, 0),
+    "bias_mirror": (0.0, 167.5, 0),
 }
 MARGIN = 5.0
 # Metal2 or Metal3 of 0.5 um over substrate with both fringes, fF/um

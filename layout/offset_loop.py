@@ -30,7 +30,8 @@ ANALOG_N = [("vss", [("XL2", "nmos", 2, 2, 1, "g", "vbn", "l2"), ("XL2E", "nmos"
                      ("XMT", "nmos", 2, 2, 1, "tail0", "vbn", "vss"), ("XMTE", "nmos", 1, 0.13, 1, "tail", "drive", "tail0"),
                      ("XME", "nmos", 8, 1, 2, "e2", "e2", "vss"), ("XMF", "nmos", 8, 1, 2, "d", "e2", "vss"),
                      ("XMLB", "nmos", 1, 2, 1, "lb", "vbn", "vss"), ("XMLE", "nmos", 1, 0.13, 1, "pb", "lon", "lb")])]
-LOGIC = [("vss", [("XTON", "nmos", 0.5, 0.13, 1, "ri1", "run", "ri"), ("XRSN", "nmos", 2, 0.13, 1, "x", "hold", "sense"),
+LOGIC = [("vss", [("XSON", "nmos", 0.5, 0.13, 1, "outb", "lon", "rs0"), ("XSGN", "nmos", 0.5, 0.13, 1, "rs0", "lonb", "vss"),
+                  ("XTON", "nmos", 0.5, 0.13, 1, "ri1", "run", "ri"), ("XRSN", "nmos", 2, 0.13, 1, "x", "hold", "sense"),
                   ("XHGN", "nmos", 1, 0.13, 1, "g", "driveb", "e"), ("XTS", "nmos", 0.5, 16, 1, "t", "vbn", "td"),
                   ("XTE", "nmos", 0.5, 0.13, 1, "td", "lon", "vss"), ("XI1N", "nmos", 0.5, 1, 1, "run", "t", "vss"),
                   ("XI2N", "nmos", 0.5, 0.13, 1, "hold", "run", "vss"), ("XN1N", "nmos", 0.5, 0.13, 1, "driveb", "run", "nd"),
@@ -46,7 +47,7 @@ LOGIC = [("vss", [("XTON", "nmos", 0.5, 0.13, 1, "ri1", "run", "ri"), ("XRSN", "
 ANALOG_P = [("s", [("XMV", "pmos", 48, 0.5, 8, "e", "g", "s")]),  # the follower in its own well on s
             ("vdd", [("XLA", "pmos", 8, 4, 1, "da", "da", "vdd"), ("XLB", "pmos", 8, 4, 1, "o1", "da", "vdd"),
                      ("XM2", "pmos", 8, 2, 1, "g", "o1", "vdd"), ("XO1", "pmos", 0.5, 0.13, 1, "o1", "drive", "vdd"),
-                     ("XTOP", "pmos", 0.5, 0.13, 1, "ri1", "hold", "ri"),
+                     ("XTOP", "pmos", 0.5, 0.13, 1, "ri1", "hold", "ri"), ("XSOP", "pmos", 0.5, 0.13, 1, "outb", "lonb", "rs0"),
                      ("XHGP", "pmos", 1, 0.13, 1, "g", "drive", "e"), ("XHB2", "pmos", 1, 0.13, 1, "e", "drive", "hb"),
                      ("XHB1", "pmos", 2, 2, 1, "hb", "pb", "vdd"), ("XSEP", "pmos", 40, 0.13, 4, "e", "driveb", "e2"),
                      ("XMD", "pmos", 4, 0.3, 2, "d", "d", "vdd"), ("XMLD", "pmos", 4, 2, 1, "pb", "pb", "vdd"),
@@ -60,9 +61,9 @@ EDGE = {0: ("XPA", "pmos", 8, 0.13, 1, "outr", "lonb", "pa"), 1: ("XMST", "pmos"
 XRI1 = ("rhigh", 0.5, 46, "out", "ri1")  # at the right end of the resistor row, out on its bottom head
 PORT_DEVICES = {spec[0] for spec in EDGE.values()}
 # Resistor strings as series units of one width: name, PCell, w, unit l (um), units, first net, last net
-# The sense string first, outb nearest its spine; the logic's and the supplies' strings under XCS's vss plate
+# The sense string first, its head rs0 nearest its spine; the logic's and the supplies' strings under XCS's vss plate
 RESISTORS = [
-    ("XRS", "rhigh", 0.5, 46, 18, "outb", "sense"), ("XRI2 to XRI18", "rhigh", 0.5, 46, 17, "ri", "x"),
+    ("XRS", "rhigh", 0.5, 46, 18, "rs0", "sense"), ("XRI2 to XRI18", "rhigh", 0.5, 46, 17, "ri", "x"),
     ("XRZ", "rppd", 0.5, 40, 1, "g", "gz"), ("XRV3", "rppd", 1, 4.5, 1, "rv2", "s"),
     ("XRV1 XRV2", "rsil", 0.5, 37.5, 4, "vdd", "rv2"), ("XRM1", "rhigh", 0.5, 29.5, 1, "d", "m1"),
     ("XRM2", "rhigh", 0.5, 47.2, 5, "m1", "gs"), ("XRO", "rhigh", 0.5, 46, 4, "drive", "od"),
@@ -74,7 +75,7 @@ CAPS = {0: [("XCM1", 25.8, "m1", "vdd"), ("XTC", 25.8, "t", "vdd"), ("XCM2", 10.
         2: [("XCI", 44.7, "x", "s"), ("XCS", 44.7, "sense", "vss")]}
 PORTS = ["outb", "lon", "lonb", "vbn", "vdd", "vss"]  # on spines
 # nets whose wiring the loops feel: tracks and spines nearest the rows, the supplies between them and the logic
-QUIET = ["g", "e", "s", "x", "o1", "gz", "sense", "da", "outb"]
+QUIET = ["g", "e", "s", "x", "o1", "gz", "sense", "da", "outb", "rs0"]
 LOGIC_NETS = ["hold", "run", "drive", "lon", "driveb", "open", "openb", "rd", "od", "t", "nd", "no", "td", "lonb"]
 SHIELDED = ["vdd", "vbn", "vss"]  # the bias line, shared with the offset DAC, between the supplies
 TRACK, SPINE, GAP, R_PITCH = 0.9, 0.7, 1.8, 1.4  # Metal3 track, Metal4 spine, device and resistor pitches
