@@ -15,3 +15,14 @@ Fix
   ``rshunt=1e12`` in the simulator options ([spice] in the configuration) puts 1 TOhm from every node to
   ground, about 0.6 pA at the input's potential and well under the leakage of the kit's junctions. The
   session still fails on any singular-matrix line, and none has been seen since.
+
+Seen again
+  After the offset loop's sense switch was added (commit c7aea66), ff_cold sample 4 stopped the trim
+  bench's supply-change reading at -40 C with "Warning: singular matrix: check nodes xdut.xloop.ri1
+  and vsupply#branch". ri1 sits between the integrator's first rhigh unit and its open switch. ngspice
+  again recovered by gmin stepping to the same solution.
+
+Fix
+  The benches' sessions (benches/frontend.py) set ``noopiter``, so every operating point starts with
+  gmin stepping instead of a plain Newton iteration. The sample then trims as the others do, and the
+  trim bench at tt printed the same figures to every digit, in 27 s against 36 s.
