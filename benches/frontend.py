@@ -95,9 +95,6 @@ def netlist_lines(corner, extra=(), cells=None, top=None):
     lines.append(f".include {top or ROOT / 'circuit' / 'postdiode_tia.spice'}")
     lines += [f".include {ROOT / 'benches' / name}" for name in ("supply.inc", "harness.inc", "photodiode.inc")]
     lines += list(extra)
-    # gmin stepping from the first iteration: a plain Newton start met a singular pivot at the loop's
-    # ri1, behind its open switch, at ff_cold, and the session must take that warning as a failure
-    lines.append(".options noopiter")
     lines += compact_models()
     lines.append(".end")
     return lines

@@ -11,9 +11,15 @@ LOW_SUPPLY = 1.08
 SPOT_FREQUENCIES = (("100khz", 1e5), ("1mhz", 1e6), ("10mhz", 1e7), ("100mhz", 1e8), ("1ghz", 1e9))
 
 
+# Every operating point starts with gmin stepping: at -40 C a plain Newton start met a singular pivot
+# at the loop's ri1, behind its open switch, and the session must take that warning as a failure.
+# Only here: in the loop bench the wake-up's start from this path stopped on 'timestep too small'.
+SOLVER = (".options noopiter",)
+
+
 def main():
     corner = Corner()
-    session, tester, result, tester_error = open_trimmed(corner)
+    session, tester, result, tester_error = open_trimmed(corner, extra=SOLVER)
 
     offset = tester.read_differential()
     tester.set_offset_code(0)

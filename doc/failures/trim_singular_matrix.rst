@@ -20,9 +20,12 @@ Seen again
   After the offset loop's sense switch was added (commit c7aea66), ff_cold sample 4 stopped the trim
   bench's supply-change reading at -40 C with "Warning: singular matrix: check nodes xdut.xloop.ri1
   and vsupply#branch". ri1 sits between the integrator's first rhigh unit and its open switch. ngspice
-  again recovered by gmin stepping to the same solution.
+  again recovered by gmin stepping.
 
 Fix
-  The benches' sessions (benches/frontend.py) set ``noopiter``, so every operating point starts with
-  gmin stepping instead of a plain Newton iteration. The sample then trims as the others do, and the
-  trim bench at tt printed the same figures to every digit, in 27 s against 36 s.
+  The trim bench's session sets ``noopiter``, so its operating points start with gmin stepping instead
+  of a plain Newton iteration. The sample then trims as the others do (every trim row met in the CI run
+  of 212746a), and the trim bench at tt printed the same figures to every digit, in 27 s against 36 s.
+  Set in every session, the option also moved the loop bench's wake-up, which starts from the operating
+  point with ``en`` low: at ss_cold sample 10 that transient stopped on "timestep too small" at the
+  loop's release, so the other benches keep the plain start.
