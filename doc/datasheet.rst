@@ -18,8 +18,8 @@ decoder of kit cells gates every bias with `en`. Each die is trimmed once at 27 
 test floor's script (tia/trim.py) and then holds its codes over supply and temperature.
 
 The results table, the offset loop's section, the model table and the plots come from the
-``signoff run signoff/postdiode_tia.toml`` that ``.ci/run`` made in a fresh clone of commit 3a36d70
-(2026-12-24), "the CI run" below, unless a row or sentence names another run. The noise contributions
+``signoff run signoff/postdiode_tia.toml`` that ``.ci/run`` made in a fresh clone of commit 2d30cf3
+(2026-12-25), "the CI run" below, unless a row or sentence names another run. The noise contributions
 and the sensitivity figures come from their own make targets and the older run of b8a67f2, as their
 sections say. "Extracted macro" means all six analog blocks (tia_stages, rf_array, replica_rf,
 offset_dac, bias_mirror, offset_loop) simulated from their drawn and extracted layouts (capacitance),
@@ -99,7 +99,7 @@ nominal die trims to code 7 at tt, and every corner, crossing and sample of the 
 
 The array resistances are from ``signoff sim signoff/postdiode_tia.toml rf_array_admittance --corner tt``
 (extracted array, 2026-12-23); the stage's finite loop gain makes Zt about 11% lower than the array's
-resistance (1517 Ohm at code 7, tt, nominal devices, in the ``model`` bench of the CI run).
+resistance (1515 Ohm at code 7, tt, nominal devices, in the ``model`` bench of the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ Results
      - ``trim``, extracted macro
    * - Bandwidth, crossings
      - at least 1.5 GHz
-     - 1.67 GHz
+     - 1.669 GHz
      - ss_bcs_hot sample 4
      - ``trim``, extracted macro
    * - Peaking with the bond
@@ -155,7 +155,7 @@ Results
      - ``trim``, ``peaking_codes``, extracted macro
    * - Input noise, 100 kHz to 1.5 GHz
      - at most 300 nA rms
-     - 278.7 nA rms
+     - 278.8 nA rms
      - ff_hot sample 14
      - ``trim``, extracted macro
    * - Offset after trim
@@ -205,28 +205,38 @@ Results
      - ``function``, extracted macro
    * - Phase margin, signal and replica loops
      - at least 45 deg
-     - 55.22 deg, 56.05 deg
+     - 55.22 deg, 55.99 deg
      - ff_cold, ff_cold
      - ``stability``, extracted macro
-   * - Start-up after a 1 us supply ramp
+   * - Start-up after a 1 us supply ramp, both outputs within 2 mV of the operating point
      - at most 1000 ns
-     - 427 ns
+     - 390 ns
      - ss_cold
+     - ``startup``, extracted macro
+   * - Both outputs against the operating point 3 us after the ramp
+     - at most 0.1 mV
+     - 0.0033 mV
+     - ss_bcs_cold
      - ``startup``, extracted macro
    * - M1's drain over its saturation voltage, 1.0 to 1.32 V
      - at least 30 mV
-     - 43.8 mV
-     - ff_cold sample 16
+     - 45.9 mV
+     - ff_cold sample 19
      - ``headroom``, extracted macro
    * - Power-down supply current, en low
      - at most 5 uA
-     - 0.77 uA
+     - 0.75 uA
      - ff_hot
      - ``enable``, extracted macro
-   * - Wake-up from en rising, both outputs within 2 mV
+   * - Wake-up from en rising after 2 us of power-down, both outputs within 2 mV
      - at most 1000 ns
-     - 872 ns
-     - ff_wcs_cold
+     - 881 ns
+     - ss_hot
+     - ``enable``, extracted macro
+   * - Wake-up from en rising after a long power-down
+     - at most 1000 ns
+     - 998 ns
+     - ss_hot
      - ``enable``, extracted macro
    * - Model bandwidth against the transistors
      - within 10%
@@ -262,8 +272,8 @@ Results
 The decoder's logic bench runs every code with loop_en both ways, and loop_en at 0, 1, x and z with en
 low.
 
-The stretch rows are missed: bandwidth 2 GHz (1.654 GHz at ss_hot sample 14) and noise 200 nA (214.8 to
-278.7 nA). The bandwidth fell from 1.78 GHz in the run of c548a60: the damping capacitor grew from 7.0
+The stretch rows are missed: bandwidth 2 GHz (1.654 GHz at ss_hot sample 14) and noise 200 nA (214.9 to
+278.8 nA). The bandwidth fell from 1.78 GHz in the run of c548a60: the damping capacitor grew from 7.0
 to 13.1 fF once vbp was held over the band, and the offset loop's source puts about 15 fF on `in` while
 off (about 3.5% at ss_hot). The Abidi row's three attempts were recorded before the vbp filter change;
 the sweep in the CI run reads 1.88 dB at tt with its minimum at the end of the sweep, so the record
@@ -341,7 +351,7 @@ Sensitivity
 The sensitivity is estimated as Q times the input noise over the responsivity, with Q = 6 and 0.9 A/W
 at 1.55 um. With no light in the zeros, Q times the input noise is the average photocurrent at that
 sensitivity. The input noise is the worst sample of the trim bench in the CI run of b8a67f2, at tt and at
-the worst corner. In the CI run the worst samples read 253.1 nA at tt (sample 14) and 278.7 nA at ff_hot
+the worst corner. In the CI run the worst samples read 253.1 nA at tt (sample 14) and 278.8 nA at ff_hot
 (sample 14), which puts the estimate at -27.7 and -27.3 dBm, 0.1 dB less sensitive.
 
 .. list-table::
@@ -415,11 +425,42 @@ Power-down and wake-up
 ----------------------
 
 With `en` low the decoder opens every leg and DAC switch, the bias mirror pulls every bias to its off
-rail, and the macro draws leakage only: at most 0.77 uA from vdd at ff_hot and 34 nA at tt (``enable``
-bench of the CI run, every corner and crossing). The ibias pin is pulled to vss while `en` is low, so
-the lane's bias source must be switched off with `en` or its current flows to ground through the pin.
-After `en` rises, `out` settles within 2 mV in 180 to 249 ns, and `outb`, behind its low-pass, in 635
-to 872 ns.
+rail, the offset loop's sense network is switched off `outb`, and the macro draws leakage only: at most
+0.75 uA from vdd at ff_hot and 19 nA at tt, read from the operating point with `en` low. The ibias pin
+is pulled to vss while `en` is low, so the lane's bias source must be switched off with `en` or its
+current flows to ground through the pin.
+
+Start-up and wake-up are judged against the DC operating point of the same circuit with `en` high, with
+`loop_en` low, 50 uA into ibias, the trim pins at code 0 through 1 kOhm, the CML pair on `out` and
+`outb`, and nominal devices at every corner and crossing (``startup`` and ``enable`` benches of the CI
+run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Event
+     - `out` within 2 mV
+     - `outb` within 2 mV
+     - Worst corner
+   * - End of a 1 us supply ramp with `en` high
+     - at once
+     - 72 to 390 ns
+     - ss_cold
+   * - `en` rising 2 us after the end of the ramp
+     - 180 to 249 ns
+     - 660 to 881 ns
+     - ss_hot
+   * - `en` rising after a long power-down (the run starts at the operating point with `en` low)
+     - 180 to 250 ns
+     - 467 to 998 ns
+     - ss_hot
+
+In power-down `out` and `outb` float up to about 0.36 V above their operating points. Once the bias is
+up, about 250 ns after `en`, `outb` falls behind its low-pass with a time constant near 150 ns, so the
+wake-up after a long power-down meets its 1000 ns at ss_hot with 2 ns to spare; that margin stands open
+in ``signoff/pending``. At the end of the startup record both outputs sit within 3.3 uV of their
+operating points.
 
 Offset loop mode
 ----------------
@@ -432,28 +473,30 @@ driven by the amplifier sits inside the integrator's own loop and forces `s` acr
 rppd to vdd; an NMOS sink takes the follower's standing 16.8 uA off, and a 1:1 NMOS mirror feeds the
 diode of a 1:8 PMOS source into `in`, behind a two-stage gate filter. The source puts about 15 fF on
 `in` while off. A standing 4 uA into `inr` makes the loop bipolar around zero in the dark. While `lon` is
-low, and for about 2.3 us after the bias is up (an RC timer), the sense node is precharged from the
-replica's output, the integrator's summing node follows it, the follower is a diode at its standing
-current and the source's filter sits at vdd; the release then runs in three steps 250 ns apart. The loop
+low, and for about 2.3 us after it rises and the bias is up (an RC timer), the loop is held: the
+integrator's summing node follows the sense node, the follower is a diode at its standing current and
+the source's filter sits at vdd. With `lon` low the sense network is also switched off `outb` and its
+head tied to vss, so nothing of the loop loads `outb`; during the hold that follows, the sense node is
+precharged from the replica's output, and the release then runs in three steps 250 ns apart. The loop
 draws about 0.04 mW at tt. With `loop_en` low it is off and held and every row above holds in that
 state; the model covers only that state. The loop runs as its extraction, like every analog block.
 
 =============================================  =============  =================  ===========
 Row (loop on)                                  Limit          Worst              Where
 =============================================  =============  =================  ===========
-DC range, Zt within 1 dB and mean within 3 mV  >= 250 uA      500 uA, every run  all
-Bandwidth, dark and 2 uA                       >= 1.5 GHz     1.657 GHz          ss_hot s14
-Input noise, dark and 2 uA                     <= 300 nA rms  291.4 nA rms       ff_hot s14
-Low-frequency corner, 2 uA and 250 uA          <= 250 kHz     126 kHz            ff_cold s15
-Phase margin at `in`, 0 and 250 uA             >= 60 deg      64.4 deg           ff_cold s15
-Phase margin inside the block, 0 and 500 uA    >= 60 deg      70.0 deg           ff_hot s4
+DC range, Zt within 1 dB and mean within 3 mV  >= 250 uA      250 uA             ss_hot s1, s19
+Bandwidth, dark and 2 uA                       >= 1.5 GHz     1.655 GHz          ss_hot s19
+Input noise, dark and 2 uA                     <= 300 nA rms  291.2 nA rms       ff_hot s14
+Low-frequency corner, 2 uA and 250 uA          <= 250 kHz     124 kHz            ff_cold s15
+Phase margin at `in`, 0 and 250 uA             >= 60 deg      64.6 deg           ff_cold s15
+Phase margin inside the block, 0 and 500 uA    >= 60 deg      69.9 deg           ff_hot s12
 Ripple after a 1 uA kick, 0 to 500 uA          <= 1 mV        0.14 mV            ff_hot
-Residual offset                                <= 3 mV        2.03 mV            ss_hot s19
+Residual offset                                <= 3 mV        2.18 mV            ss_hot s9
 Null at 100 uA DC, untrimmed, after 38 us      <= 3 mV        0.25 mV            ff_hot
-Settling, 0 to 100 uA and back, within 3 mV    <= 20 us       14.8 us            ss_hot s7
+Settling, 0 to 100 uA and back, within 3 mV    <= 20 us       14.7 us            ss_hot s1
 Settling, 400 to 500 uA and back, 5 ns steps   <= 20 us       14.9 us            ss_cold
-Wake-up, en and 1 us supply ramp, within 3 mV  <= 20 us       12.4 us            ss_hot s17
-Source's peak during wake-up                   <= 50 uA       41.1 uA            ff_hot s15
+Wake-up, en and 1 us supply ramp, within 3 mV  <= 20 us       12.2 us            ff_hot s19
+Source's peak during wake-up                   <= 50 uA       40.7 uA            ff_hot s6
 Loop power, dark                               <= 0.2 mW      0.038 mW           tt
 Overload errors, PRBS7 250 uA avg, 10 dB ext.  0              0                  all
 Overload eye at the CML pair                   >= 50%         88.8%              ff_hot
@@ -473,20 +516,20 @@ bench of the same run; ``python3 scripts/loop_noise_table.py`` prints the table 
 =======================  ====  ====  =====  ======  ======  ======
 Run                      dark  2 uA  20 uA  100 uA  250 uA  500 uA
 =======================  ====  ====  =====  ======  ======  ======
-tt                       261   267   304    366     449     549
-ss_cold                  233   237   260    322     398     485
-ss_hot, sample 1         281   285   312    374     452     543
-ff_cold, sample 1        254   269   303    355     437     541
-ff_hot, sample 1         278   282   316    406     494     603
+tt                       261   267   304    366     449     548
+ss_cold                  233   237   260    321     397     484
+ss_hot, sample 1         278   282   310    373     451     542
+ff_cold, sample 1        240   257   296    353     436     540
+ff_hot, sample 1         276   279   314    404     493     603
 photodiode's shot noise  0     31    98     219     347     490
 =======================  ====  ====  =====  ======  ======  ======
 
 The source adds about one shot noise of its own current: its output device runs near weak inversion.
 Taken over the loop-on dark figure, the noise the loop adds at 100 to 500 uA is 0.9 to 1.4 times the
-photodiode's own shot noise over the band (tt 0.99 at 500 uA, 1.17 at 100 uA; ff_hot sample 1 1.09 and
-1.35), and 1.2 to 1.7 times at 20 uA, where the standing 4 uA still counts; so at high average power
+photodiode's own shot noise over the band (tt 0.98 at 500 uA, 1.17 at 100 uA; ff_hot sample 1 1.09 and
+1.35), and 1.2 to 1.8 times at 20 uA, where the standing 4 uA still counts; so at high average power
 the loop costs up to about 3 dB of signal-to-noise ratio against the photodiode's shot-noise limit. In
-the dark it adds, in power, 58 to 73 nA at ff_hot, 65 to 85 nA at tt and 107 to 154 nA at ff_cold (each
+the dark it adds, in power, 54 to 73 nA at ff_hot, 60 to 88 nA at tt and 103 to 153 nA at ff_cold (each
 sample's loop-on dark figure against its loop-off figure in the trim bench). Design review N6 puts most
 of it on the source's noise at its standing current.
 
@@ -541,56 +584,56 @@ CML pair's input, so a system run must not add it again.
      - 19.72
      - 2362
      - 135.2
-     - 121.4
+     - 121.6
      - 1728
      - 13.14
      - 3.184
      - 2.107
-     - 1.889 / 1.888
+     - 1.888 / 1.887
    * - ss_cold
      - 2
      - 15.11
      - 1852
      - 136.7
-     - 128.6
+     - 128.8
      - 1709
      - 14.27
      - 2.845
      - 1.883
-     - 1.771 / 1.793
+     - 1.771 / 1.792
    * - ss_hot
      - 2
      - 14.91
      - 2044
      - 137
-     - 127.7
+     - 127.9
      - 1745
      - 14.17
      - 3.495
      - 2.459
-     - 1.654 / 1.675
+     - 1.653 / 1.674
    * - ff_cold
      - 12
      - 22.17
-     - 2343
+     - 2344
      - 131.5
-     - 126.4
+     - 126.7
      - 1685
      - 12.38
      - 2.785
      - 1.776
-     - 2.084 / 2.065
+     - 2.083 / 2.064
    * - ff_hot
      - 12
      - 20.35
      - 2453
      - 133.2
-     - 124.9
+     - 125.1
      - 1714
      - 12.35
      - 3.426
      - 2.334
-     - 1.91 / 1.89
+     - 1.91 / 1.889
 
 Parameters and bandwidths at the trimmed code, nominal devices (``model`` bench of the CI run, as its
 log prints them). Against the transistors at codes 0, the trimmed code and 15, the model's bandwidth
@@ -604,7 +647,7 @@ Layout
    :alt: the six drawn blocks in the macro's outline
 
 The six analog blocks as drawn (``make layout``), placed by layout/floor_plan.py in an outline of
-169.0 um x 259.3 um (43835 um2): the offset loop on the left with its signal pins on its right edge,
+169.7 um x 263.8 um (44780 um2): the offset loop on the left with its signal pins on its right edge,
 the core's column against them (from the bottom replica_rf, offset_dac, tia_stages, rf_array) and the
 bias block above the loop; the decoder's kit cells, 140 um2, take a strip of one cell row along the top.
 `in`, `out` and `outb` leave on the right edge. Each block passes the kit's DRC deck and LVS in its own
@@ -645,12 +688,12 @@ configuration (signoff/CELL.toml; ``signoff run`` of each in the CI run):
      - 426.3 fF
      - load current 12.5% from 1 mA, ff_hot sample 17 (at most 15%)
    * - offset_loop
-     - 119.2 um x 158.6 um
-     - 18906 um2
-     - 1427.8 fF
-     - local loop's phase margin 68.5 deg at ff_hot (at least 60 deg)
+     - 119.9 um x 163.1 um
+     - 19557 um2
+     - 1523.7 fF
+     - local loop's phase margin 68.4 deg at ff_hot (at least 60 deg)
 
 The metal between blocks is in no extraction; circuit/postdiode_tia.spice carries it as estimated
-loads from the floor plan (core_wiring): 10.1 fF on `in`, 6.2 fF on `out`, 19.4 fF on `outb`, 8.6 fF
-on `inr`, 12.6 fF on `outr`, 19.1, 19.3 and 27.7 fF on vbp, vcas and vbn. Pictures of each block are
+loads from the floor plan (core_wiring): 10.3 fF on `in`, 6.2 fF on `out`, 19.7 fF on `outb`, 9.1 fF
+on `inr`, 13.1 fF on `outr`, 19.2, 19.3 and 28.0 fF on vbp, vcas and vbn. Pictures of each block are
 in doc/ (CELL_layout.png) and in the README.

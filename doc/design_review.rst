@@ -263,6 +263,12 @@ change no circuit, so no review of the plan was run for them.
      - The power-down row counts the macro's supply current without the bench's bias current; the
        datasheet says that the lane's bias source must be switched off with en.
      - ``enable`` bench, row ``power_down``.
+   * - F5
+     - With ``loop_en`` low the held loop's sense network charged through `outb`: start-up took 15 to
+       17 us at ss, hidden by decks judging against their record's end.
+     - high
+     - Switch at the sense string's head.
+     - Rows ``startup_end_value``, ``wake_up_long_power_down``.
 
 Offset loop
 -----------
@@ -639,7 +645,8 @@ in ``signoff/pending`` with no row yet. No requirement was eased.
        voltage of 0.196 V and the amplifier's sink XL2 is in triode; at ss_cold the mirror's switch
        drops 97 mV. The range ends near 590 uA at ss_hot and 650 uA at ss_cold.
      - low
-     - None: every row at 500 uA holds in every sample (local margin, DC range).
+     - None: the local margin holds at 500 uA in every sample; the DC range, whose row asks 250 uA,
+       reaches 500 uA in all but ss_hot samples 1 and 19, which stop at 250 uA (CI run of 2d30cf3).
      - ``loop`` bench, rows ``loop_local_phase_margin`` and ``loop_dc_range``; ``loop_stability`` at
        500 uA.
 

@@ -40,25 +40,27 @@ decides each bit against the mean of the output waveform, not against zero.
 ## Results
 
 The figures are from the `signoff run` of signoff/postdiode_tia.toml that `.ci/run` made in a fresh
-clone of commit 3a36d70 on 2026-12-24 (exit 0, 44 minutes on 8 cores, empty HOME). doc/datasheet.rst has
+clone of commit 2d30cf3 on 2026-12-25 (exit 0, 54 minutes on 8 cores, empty HOME). doc/datasheet.rst has
 more detail. Every analog block runs as its extraction (capacitance) in every bench: the extracted
 macro below. The decoder runs as the kit's cells, the CML pair as the bench's schematic, and
 `core_wiring` holds the estimated metal between blocks (section Layout); signoff calls each row "met on
 the schematic" because those two cells have no layout of their own. Each die is trimmed at 27 C and
 1.2 V and then held at the corner. Rows with samples ran 20 fixed-seed mismatch samples at each corner
 they name: the five locked corners, and for the crossing rows the four crossings (doc/crossings.rst).
-Every specified row ran with `loop_en` low.
+Every specified row ran with `loop_en` low. Start-up and wake-up ran with nominal devices, the trim pins
+at code 0 and the CML pair on both outputs; the datasheet's section Power-down and wake-up gives each
+output's figures.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Transimpedance after trim | 63.0 to 64.0 dBOhm | 63.35 to 63.76 dBOhm | both ends in the samples; 63.76 at ff_hot sample 1 | extracted macro |
 | Transimpedance, crossings | 63.0 to 64.0 dBOhm | 63.38 to 63.78 dBOhm | 63.78 at ff_wcs_cold sample 3 | extracted macro |
 | Bandwidth with the bond | at least 1.5 GHz | 1.654 GHz | ss_hot sample 14 | extracted macro |
-| Bandwidth, crossings | at least 1.5 GHz | 1.670 GHz | ss_bcs_hot sample 4 | extracted macro |
+| Bandwidth, crossings | at least 1.5 GHz | 1.669 GHz | ss_bcs_hot sample 4 | extracted macro |
 | Peaking with the bond | at most 1.5 dB | 1.29 dB | ff_cold sample 1 | extracted macro |
 | Peaking, crossings | at most 1.5 dB | 1.28 dB | ff_wcs_cold sample 2 | extracted macro |
 | Peaking at every gain code | at most 1.5 dB | 1.31 dB | ff_wcs_cold sample 1 | extracted macro |
-| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 278.7 nA rms | ff_hot sample 14 | extracted macro |
+| Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 278.8 nA rms | ff_hot sample 14 | extracted macro |
 | Offset after trim | at most 4 mV | 1.84 mV | ss_cold sample 9 | extracted macro |
 | Offset untrimmed (reported) | none | 8.62 mV | largest of 100 samples | extracted macro |
 | Trim converges | 1 | 1 in all 180 samples | every corner and crossing | extracted macro |
@@ -66,10 +68,11 @@ Every specified row ran with `loop_en` low.
 | Eye opening, 2.5 Gb/s PRBS7 | at least 70% | 99.2% | tt | extracted macro |
 | Bit errors | 0 | 0 | every corner | extracted macro |
 | Phase margin, signal loop | at least 45 deg | 55.2 deg | ff_cold | extracted macro |
-| Phase margin, replica loop | at least 45 deg | 56.1 deg | ff_cold | extracted macro |
-| Start-up settling after a 1 us ramp | at most 1000 ns | 427 ns | ss_cold | extracted macro |
+| Phase margin, replica loop | at least 45 deg | 56.0 deg | ff_cold | extracted macro |
+| Start-up, from the end of a 1 us supply ramp until both outputs stay within 2 mV of the DC operating point | at most 1000 ns | 390 ns | ss_cold | extracted macro |
+| Both outputs against the DC operating point, 3 us after that ramp | at most 0.1 mV | 0.0033 mV | ss_bcs_cold | extracted macro |
 | Tester load on the trim reading | at most 0.3 mV | 0.11 mV | ss_cold sample 6 | extracted macro |
-| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 43.8 mV | ff_cold sample 16 | extracted macro |
+| M1's drain over its saturation voltage, 1.0 to 1.32 V | at least 30 mV | 45.9 mV | ff_cold sample 19 | extracted macro |
 | Zt change from 1.2 V to 1.08 V, one die | at most 0.3 dB | 0.22 dB | ss_hot sample 10 | extracted macro |
 | Zt at 100 kHz over Zt at 100 MHz (flatness) | at most 1.015 | 1.0101 | ff_hot sample 16 | extracted macro |
 | Abidi sizing penalty | at most 0.5 dB | 1.88 dB, unmet, out of reach (three records) | tt | scaled schematic of the stage, extracted wiring |
@@ -78,11 +81,12 @@ Every specified row ran with `loop_en` low.
 | replica_rf low-pass corner | 0.8 to 2.0 MHz | 1.11 to 1.62 MHz | ss_cold, ff_hot | extracted cell |
 | offset_dac smallest step over the mean step | at least 0.5 | 0.69 | ss_cold sample 13 | extracted cell |
 | bias_mirror load current from vbp, against 1 mA | at most 15% | 12.5% | ff_hot sample 17 | extracted cell |
-| offset_loop local phase margin, block alone | at least 60 deg | 68.5 deg | ff_hot | extracted cell |
+| offset_loop local phase margin, block alone | at least 60 deg | 68.4 deg | ff_hot | extracted cell |
 | Model bandwidth against the transistors, codes 0, trimmed and 15 | within 10% | 1.8% | ff_bcs_hot_low | model against extracted macro |
 | Model peaking with the bond (the model's own) | at most 1.5 dB | 1.31 dB | ff_cold | model |
-| Power-down supply current, en low | at most 5 uA | 0.77 uA | ff_hot | extracted macro |
-| Wake-up from en, both outputs within 2 mV | at most 1000 ns | 872 ns | ff_wcs_cold | extracted macro |
+| Power-down supply current, en low | at most 5 uA | 0.75 uA | ff_hot | extracted macro |
+| Wake-up from en after 2 us of power-down, both outputs within 2 mV of the operating point | at most 1000 ns | 881 ns | ss_hot | extracted macro |
+| Wake-up from en after a long power-down (from the en-low operating point) | at most 1000 ns | 998 ns | ss_hot | extracted macro |
 | Decoder bench, failures and unknown outputs | 0 | 0 in 263169 cases | RTL and mapped gates | RTL and Yosys gates (Icarus) |
 | Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.334 ns and 0.1374 ns | routed decoder | stock OpenROAD flow |
 | Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow |
@@ -94,11 +98,12 @@ ff_wcs_cold crossing. Drawing the last four blocks took the bandwidth from 1.675
 peaking from 1.23 to 1.29 dB (doc/design_review.rst, section Drawn macro, has each row before and after);
 Cf was kept, since more of it would take more of the ss_hot bandwidth. The gain trim lands on codes 2 to
 13 in all 180 samples, two to spare at each end. The stretch rows are missed: bandwidth 2 GHz (1.654 GHz
-at ss_hot) and noise 200 nA (214.8 to 278.7 nA). The Abidi row reads 1.88 dB at tt and stands unmet and
+at ss_hot) and noise 200 nA (214.9 to 278.8 nA). The Abidi row reads 1.88 dB at tt and stands unmet and
 out of reach: its three attempts are recorded in doc/failures/abidi_sizing_attempt_1.rst to _3.rst, made
 before the vbp filter change, and the bound that made it out of reach holds for that circuit only
 (doc/abidi_sweep.rst). It is the only unmet row in `signoff/pending`, which also lists the open faults of
-the offset loop (below) and CI's time; `make check` prints that list.
+the offset loop (below), the wake-up's 2 ns of margin after a long power-down at ss_hot, and CI's time;
+`make check` prints that list.
 
 ## Offset loop mode
 
@@ -115,29 +120,31 @@ into `inr` lets the loop correct an offset of either sign. While `lon` is low, a
 the bias is up, the loop is held with the follower at its standing point and the source off; it is
 released in three steps 250 ns apart (doc/failures/loop_release_sequence.rst), so a supply ramp with
 both pins tied high passes through the same hold. With `loop_en` low the loop is off and held, and
-every locked row, the trim and the specified benches run in that state. The loop is drawn and runs as
+every locked row, the trim and the specified benches run in that state; a switch at the head of its
+sense network then parts the network from `outb`, which would otherwise charge it after every power-up
+(doc/failures/startup_sense_network.rst). The loop is drawn and runs as
 its extraction (section Layout). The Verilog-A model covers `loop_en` low only.
 
 The loop's rows are the project's own (signoff/postdiode_tia.toml). Its stability is judged at both
 ends of its range by kicked transients at 5 ns a step (the `loop_stability` bench, nominal devices) and
 by Tian's probe inside the block at the follower's gate as well as at `in`. The figures below are from
-the same CI run of 3a36d70: the loop bench with 20 fixed-seed samples at each locked corner, the other
+the same CI run of 2d30cf3: the loop bench with 20 fixed-seed samples at each locked corner, the other
 loop benches with nominal devices.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| DC range, Zt within 1 dB and mean within 3 mV | at least 250 uA | 500 uA, the top of the sweep, in every sample | every corner and sample | extracted macro |
-| Bandwidth, loop on, dark and 2 uA | at least 1.5 GHz | 1.657 GHz | ss_hot sample 14 | extracted macro |
-| Input noise, loop on, dark and 2 uA | at most 300 nA rms | 291.4 nA rms | ff_hot sample 14 | extracted macro |
-| Low-frequency corner of out - outb, 2 uA and 250 uA | at most 250 kHz | 126 kHz | ff_cold sample 15 | extracted macro |
-| Phase margin of the offset loop at `in`, 0 and 250 uA | at least 60 deg | 64.4 deg | ff_cold sample 15 | extracted macro |
-| Phase margin of the loop inside the block, at the follower's gate, 0 and 500 uA | at least 60 deg | 70.0 deg | ff_hot sample 4 | extracted macro |
+| DC range, Zt within 1 dB and mean within 3 mV | at least 250 uA | 250 uA in 2 of 100 samples; 500 uA, the top of the sweep, in the rest | ss_hot samples 1 and 19 | extracted macro |
+| Bandwidth, loop on, dark and 2 uA | at least 1.5 GHz | 1.655 GHz | ss_hot sample 19 | extracted macro |
+| Input noise, loop on, dark and 2 uA | at most 300 nA rms | 291.2 nA rms | ff_hot sample 14 | extracted macro |
+| Low-frequency corner of out - outb, 2 uA and 250 uA | at most 250 kHz | 124 kHz | ff_cold sample 15 | extracted macro |
+| Phase margin of the offset loop at `in`, 0 and 250 uA | at least 60 deg | 64.6 deg | ff_cold sample 15 | extracted macro |
+| Phase margin of the loop inside the block, at the follower's gate, 0 and 500 uA | at least 60 deg | 69.9 deg | ff_hot sample 12 | extracted macro |
 | Ripple of out - outb after a 1 uA kick, 0, 100, 250 and 500 uA, 5 ns steps | at most 1 mV | 0.14 mV | ff_hot | extracted macro |
-| Residual offset, loop on | at most 3 mV | 2.03 mV | ss_hot sample 19 | extracted macro |
-| Settling, 0 to 100 uA and back, within 3 mV | at most 20 us | 14.8 us | ss_hot sample 7 | extracted macro |
+| Residual offset, loop on | at most 3 mV | 2.18 mV | ss_hot sample 9 | extracted macro |
+| Settling, 0 to 100 uA and back, within 3 mV | at most 20 us | 14.7 us | ss_hot sample 1 | extracted macro |
 | Settling, 400 to 500 uA and back, within 3 mV, 5 ns steps | at most 20 us | 14.9 us | ss_cold | extracted macro |
-| Wake-up, from en and from a 1 us supply ramp, within 3 mV | at most 20 us | 12.4 us | ss_hot sample 17 | extracted macro |
-| Source's peak during wake-up | at most 50 uA | 41.1 uA | ff_hot sample 15 | extracted macro |
+| Wake-up, from en and from a 1 us supply ramp, within 3 mV | at most 20 us | 12.2 us | ff_hot sample 19 | extracted macro |
+| Source's peak during wake-up | at most 50 uA | 40.7 uA | ff_hot sample 6 | extracted macro |
 | Power of the loop, dark | at most 0.2 mW | 0.04 mW | tt | extracted macro |
 | Overload, PRBS7 at 250 uA average, 10 dB extinction: errors | 0 | 0 | every corner | extracted macro |
 | Overload: eye at the CML pair | at least 50% | 88.8% | ff_hot | extracted macro |
@@ -158,7 +165,7 @@ scripts share, the PCell call, resistor units, gate bars, labels and the picture
 passes the kit's DRC deck and LVS in a configuration of its own, kind analog, at tt, ss_cold and
 ff_hot, with one row on that block alone. Every bench of signoff/postdiode_tia.toml runs the six blocks
 as Magic's extraction (capacitance); the decoder runs as the kit's cells and the CML pair as the bench's
-schematic. Figures from the `signoff run` of each block's configuration in the CI run of 3a36d70.
+schematic. Figures from the `signoff run` of each block's configuration in the CI run of 2d30cf3.
 
 | Block | Size | Area | Extracted wiring | Matching | Own row, limit | Worst |
 |---|---|---|---|---|---|---|
@@ -167,7 +174,7 @@ schematic. Figures from the `signoff run` of each block's configuration in the C
 | replica_rf | 38.0 um x 63.1 um | 2400 um2 | 56.5 fF | rppd units of rf_array's width, direction and pitch | low-pass corner, 0.8 to 2.0 MHz | 1.11 MHz at ss_cold, 1.62 MHz at ff_hot |
 | offset_dac | 37.6 um x 6.4 um | 242 um2 | 21.2 fF | the seven unit sinks in one common-centroid row, D 2 1 2 0 2 1 2 D | smallest step over the mean step, at least 0.5 (20 samples) | 0.69 at ss_cold sample 13 |
 | bias_mirror | 92.4 um x 77.6 um | 7168 um2 | 426.3 fF | each mirror pair interdigitated with dummies at its ends | load current from vbp within 15% of 1 mA (20 samples) | 12.5% at ff_hot sample 17 |
-| offset_loop | 119.2 um x 158.6 um | 18906 um2 | 1427.8 fF | sense pair common-centroid, D A B B A D; resistors as rows of units | local loop's phase margin at 0 and 500 uA, at least 60 deg | 68.5 deg at ff_hot |
+| offset_loop | 119.9 um x 163.1 um | 19557 um2 | 1523.7 fF | sense pair common-centroid, D A B B A D; resistors as rows of units | local loop's phase margin at 0 and 500 uA, at least 60 deg | 68.4 deg at ff_hot |
 
 The offset loop's `out`, `in`, `inr` and `outr` leave its right edge as short stubs at their devices
 (0.3, 4.4, 0.7 and 1.4 fF of wiring), facing the core; `out` meets only the first 125 kOhm unit of the
@@ -185,14 +192,14 @@ puts the core's column against the loop's signal edge and the bias block, whose 
 loop; `in`, `out` and `outb` leave on the right edge, toward the photodiode's pad and the
 post-amplifier. The decoder's 140 um2 of mapped kit cells take one cell row along the top (the stock
 flow's routed decoder counts 44 cells and 343 um2, which the row also holds).
-The macro's outline is 169.0 um x 259.3 um (43835 um2). The metal between blocks is in no extraction, so
+The macro's outline is 169.7 um x 263.8 um (44780 um2). The metal between blocks is in no extraction, so
 `core_wiring` in circuit/postdiode_tia.spice holds it, from the half perimeter of each net's ports at
 0.1 fF/um:
 
 | Net | in | out | outb | inr | outr | vbp | vcas | vbn |
 |---|---|---|---|---|---|---|---|---|
-| Length | 101 um | 62 um | 194 um | 86 um | 126 um | 191 um | 193 um | 277 um |
-| Load | 10.1 fF | 6.2 fF | 19.4 fF | 8.6 fF | 12.6 fF | 19.1 fF | 19.3 fF | 27.7 fF |
+| Length | 103 um | 62 um | 197 um | 91 um | 131 um | 192 um | 193 um | 280 um |
+| Load | 10.3 fF | 6.2 fF | 19.7 fF | 9.1 fF | 13.1 fF | 19.2 fF | 19.3 fF | 28.0 fF |
 
 ![floor plan](doc/floor_plan.png)
 
