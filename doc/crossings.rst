@@ -17,8 +17,8 @@ ff_bcs_hot_low ff      bcs        85 C   1.08 V
 Every case that failed or came within 5% of a limit there in the first run is now a row of the
 project's configuration on all four crossings, with 20 samples, at the specification's own limit:
 ``transimpedance_crossings``, ``bandwidth_crossings``, ``peaking_crossings`` and
-``trim_converges_crossings``. The rows ``zt_supply_change`` and ``peaking_every_code`` run at the
-crossings too.
+``trim_converges_crossings``. The row ``zt_supply_change`` runs at the crossings too; the row
+``peaking_every_code`` runs at ff_wcs_cold alone.
 
 First run
 ---------

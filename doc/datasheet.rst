@@ -74,6 +74,10 @@ feedback conductance falls linearly with the code, 11.0 uS a step. The trim targ
 dBOhm), which centres the drift over supply and temperature in the 63.0 to 64.0 dBOhm window. A
 nominal die trims to code 7 at tt, and every corner, crossing and sample of the CI run to codes 2 to
 13.
+The row for peaking at every gain code ran at ff_wcs_cold only. At ff_cold, in a run outside CI
+(nominal devices, offset code 8 as the trim leaves it), gain codes 1 and 3 peak above 1.5 dB and codes
+0 and 2 come within 0.02 dB of it. The trim picks code 12 in all 20 samples at ff_cold in the CI run,
+but a gain code set by hand at 1 or 3 misses the peaking limit there.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +155,8 @@ Results
    * - Peaking, crossings and every gain code
      - at most 1.5 dB
      - 1.28 dB, 1.31 dB
-     - ff_wcs_cold sample 2, ff_wcs_cold sample 1
+     - ff_wcs_cold sample 2, ff_wcs_cold sample 1 (every gain code ran at ff_wcs_cold only; at ff_cold
+       codes 1 and 3 fail the 1.5 dB)
      - ``trim``, ``peaking_codes``, extracted macro
    * - Input noise, 100 kHz to 1.5 GHz
      - at most 300 nA rms
@@ -396,6 +401,10 @@ and 1.2 V. Because `outb` sits behind the 59 kOhm low-pass resistor, its input m
 are driven to vss or vdd, through 1 kOhm with 50 ps edges in the benches. The procedure
 reports convergence when each chosen code reads closer to its target than both neighbours and within
 half of the larger adjacent step, and stops with an error on any missing, stale or non-finite reading.
+Before its first reading the tester waits at least the start-up time, 390 ns, after the end of the
+supply ramp, and at least the wake-up time, 998 ns after a long power-down (881 ns after 2 us of it),
+after `en` rises (section Power-down and wake-up). tia/trim.py raises `en` and reads at once, so the
+tester's enable call holds for that wait.
 
 The tester trims the DC transimpedance: the procedure takes Zt from the change in `out` minus `outb`
 between its two DC photocurrents and trims it toward 1536 Ohm. The signal sees the midband

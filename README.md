@@ -59,7 +59,7 @@ output's figures.
 | Bandwidth, crossings | at least 1.5 GHz | 1.669 GHz | ss_bcs_hot sample 4 | extracted macro |
 | Peaking with the bond | at most 1.5 dB | 1.29 dB | ff_cold sample 1 | extracted macro |
 | Peaking, crossings | at most 1.5 dB | 1.28 dB | ff_wcs_cold sample 2 | extracted macro |
-| Peaking at every gain code | at most 1.5 dB | 1.31 dB | ff_wcs_cold sample 1 | extracted macro |
+| Peaking at every gain code | at most 1.5 dB | 1.31 dB | ff_wcs_cold sample 1, the only corner run; at ff_cold, codes 1 and 3 fail the 1.5 dB | extracted macro |
 | Input noise, 100 kHz to 1.5 GHz | at most 300 nA rms | 278.8 nA rms | ff_hot sample 14 | extracted macro |
 | Offset after trim | at most 4 mV | 1.84 mV | ss_cold sample 9 | extracted macro |
 | Offset untrimmed (reported) | none | 8.62 mV | largest of 100 samples | extracted macro |
@@ -94,9 +94,12 @@ output's figures.
 The design targets that the schematic had to hold before drawing (Zt 63.15 to 63.85 dBOhm, peaking at
 most 1.3 dB, bandwidth at least 1.7 GHz) no longer all hold on the extracted macro: the bandwidth reads
 1.654 GHz at ss_hot sample 14, 10% above its row, and the peaking at every gain code 1.31 dB at the
-ff_wcs_cold crossing. Drawing the last four blocks took the bandwidth from 1.675 to 1.654 GHz and the
-peaking from 1.23 to 1.29 dB (doc/design_review.rst, section Drawn macro, has each row before and after);
-Cf was kept, since more of it would take more of the ss_hot bandwidth. The gain trim lands on codes 2 to
+ff_wcs_cold crossing, the only corner that row runs at. At ff_cold, in a run outside CI (nominal
+devices, offset code 8 as the trim leaves it), gain codes 1 and 3 peak above 1.5 dB and codes 0 and 2
+come within 0.02 dB of it. The trim picks code 12 in all 20 samples there (CI run), but a gain code
+set by hand at 1 or 3 misses the peaking limit at ff_cold. Drawing the last four blocks took the
+bandwidth from 1.675 to 1.654 GHz and the peaking from 1.23 to 1.29 dB (doc/design_review.rst, section
+Drawn macro, has each row before and after); Cf was kept, since more of it would take more of the ss_hot bandwidth. The gain trim lands on codes 2 to
 13 in all 180 samples, two to spare at each end. The stretch rows are missed: bandwidth 2 GHz (1.654 GHz
 at ss_hot) and noise 200 nA (214.9 to 278.8 nA). The Abidi row reads 1.88 dB at tt and stands unmet and
 out of reach: its three attempts are recorded in doc/failures/abidi_sizing_attempt_1.rst to _3.rst, made
@@ -230,7 +233,8 @@ With the offset code at zero it applies 5 uA and 25 uA of DC photocurrent, takes
 out minus outb, and finds the gain code by binary search and a neighbour check. It then finds the offset
 code in the dark, side first from the sign of the untrimmed offset, then the magnitude. A code counts as
 converged when it reads closer to the target than both neighbours and within half of the larger adjacent
-step. Any missing, stale or non-finite reading stops the procedure with an error.
+step. Any missing, stale or non-finite reading stops the procedure with an error. The tester waits
+out start-up and wake-up before the first reading (doc/datasheet.rst, section Test floor).
 
 The gain target is 1536 Ohm (63.73 dBOhm), not the nominal 1496 Ohm. A trimmed die loses up to about
 0.5 dB at 1.08 V and 85 C, mostly because the load's drain-source voltage (vdd minus Vgs1) shrinks at
