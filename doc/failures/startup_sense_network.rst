@@ -10,7 +10,7 @@ Seen
   427 ns at ss_cold, and the enable deck held ``en`` low for only 2 us after the ramp.
 
   Once the decks judged against the operating point (commit 36c8d3a, extracted macro, nominal devices,
-  harness codes), start-up missed at tt and at the four ss corners and crossings, where `outb` ended the
+  code 0), start-up missed at tt and at the four ss corners and crossings, where `outb` ended the
   3 us record 3.3 to 3.9 mV low; the wake-up from the operating point with ``en`` low missed at all nine
   corners, `outb` still 2.1 to 12.6 mV off 3 us after ``en``.
 
@@ -31,6 +31,7 @@ Fix
   After the fix (the startup and enable benches of the CI run of 2d30cf3, which has the circuit of
   c7aea66; extracted macro, nominal devices, code 0, every corner and crossing): start-up 72 to 390 ns,
   the record's end within 3.3 uV of the operating point; wake-up 660 to 881 ns after the short
-  power-down and 467 to 998 ns after a long one. The last is the replica low-pass itself: in power-down `outb` sits about 0.36 V above its
-  operating point and falls with a time constant near 150 ns once the bias is up, about 250 ns after
-  ``en``, so it meets 1000 ns at ss_hot with 2 ns to spare.
+  power-down and 467 to 998 ns after a long one. The last is the replica low-pass itself: in
+  power-down `outb` sits about 0.36 V above its operating point and falls with a time constant near
+  150 ns once the bias is up, about 250 ns after ``en``, so it meets 1000 ns at ss_hot with 2 ns to
+  spare.

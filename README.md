@@ -86,7 +86,7 @@ output's figures.
 | Model peaking with the bond (the model's own) | at most 1.5 dB | 1.31 dB | ff_cold | model |
 | Power-down supply current, en low | at most 5 uA | 0.75 uA | ff_hot | extracted macro |
 | Wake-up from en after 2 us of power-down, both outputs within 2 mV of the operating point | at most 1000 ns | 881 ns | ss_hot | extracted macro |
-| Wake-up from en after a long power-down (from the en-low operating point) | at most 1000 ns | 998 ns | ss_hot | extracted macro |
+| Wake-up from en after a long power-down (from the en-low operating point) | at most 1000 ns | 998 ns, 2 ns of margin, open in `signoff/pending` | ss_hot | extracted macro |
 | Decoder bench, failures and unknown outputs | 0 | 0 in 263169 cases | RTL and mapped gates | RTL and Yosys gates (Icarus) |
 | Decoder slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.334 ns and 0.1374 ns | routed decoder | stock OpenROAD flow |
 | Decoder routing and antenna violations | 0 | 0 | routed decoder | stock OpenROAD flow |
@@ -99,8 +99,8 @@ devices, offset code 8 as the trim leaves it), gain codes 1 and 3 peak above 1.5
 come within 0.02 dB of it. The trim picks code 12 in all 20 samples there (CI run), but a gain code
 set by hand at 1 or 3 misses the peaking limit at ff_cold. Drawing the last four blocks took the
 bandwidth from 1.675 to 1.654 GHz and the peaking from 1.23 to 1.29 dB (doc/design_review.rst, section
-Drawn macro, has each row before and after); Cf was kept, since more of it would take more of the ss_hot bandwidth. The gain trim lands on codes 2 to
-13 in all 180 samples, two to spare at each end. The stretch rows are missed: bandwidth 2 GHz (1.654 GHz
+Drawn macro, has each row before and after); Cf was kept, since more of it would take more of the
+ss_hot bandwidth. The gain trim lands on codes 2 to 13 in all 180 samples, two to spare at each end. The stretch rows are missed: bandwidth 2 GHz (1.654 GHz
 at ss_hot) and noise 200 nA (214.9 to 278.8 nA). The Abidi row reads 1.88 dB at tt and stands unmet and
 out of reach: its three attempts are recorded in doc/failures/abidi_sizing_attempt_1.rst to _3.rst, made
 before the vbp filter change, and the bound that made it out of reach holds for that circuit only
@@ -125,8 +125,7 @@ released in three steps 250 ns apart (doc/failures/loop_release_sequence.rst), s
 both pins tied high passes through the same hold. With `loop_en` low the loop is off and held, and
 every locked row, the trim and the specified benches run in that state; a switch at the head of its
 sense network then parts the network from `outb`, which would otherwise charge it after every power-up
-(doc/failures/startup_sense_network.rst). The loop is drawn and runs as
-its extraction (section Layout). The Verilog-A model covers `loop_en` low only.
+(doc/failures/startup_sense_network.rst). The loop is drawn and runs as its extraction (section Layout). The Verilog-A model covers `loop_en` low only.
 
 The loop's rows are the project's own (signoff/postdiode_tia.toml). Its stability is judged at both
 ends of its range by kicked transients at 5 ns a step (the `loop_stability` bench, nominal devices) and
